@@ -1,0 +1,44 @@
+* Pixel: SBDI input, gain-of-ten cascode mirror and current steering
+
+* The pixel is built from two halves split at the MP1 gate, so that the loop bench can break the loop
+* exactly there. Instantiate it without m: ngspice drops m on a subcircuit that holds kit transistors.
+
+* Amplifier half
+.subckt sbdi_amplifier DET GATE COMS COMG VNW VSS
+XMPi GATE DET COMS VNW sky130_fd_pr__pfet_01v8_lvt w=30 l=1.5 nf=4 ad=4.35 as=6.53 pd=31.16 ps=46.74 $ long for a gain near 50, 45 um2 for offset
+XMNl GATE COMG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 um2 of gate keeps the COMG pole high
+.ends
+
+* Injection transistor, mirror and steering pair
+.subckt injection_mirror DET GATE ROW ROW_B COL DUMP VCASC VNW VSS
+* MP1 sits in the pair's well. VNW is highest at ff_hot, where its reverse bias lifts MP1's threshold, so
+* the gate need not rise above DET at 5 nA and MPi keeps its drain room.
+XMP1 MIRIN GATE DET VNW sky130_fd_pr__pfet_01v8_lvt w=6 l=0.42 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ W/L 14, 6 fF of gate on the amplifier output
+
+* Mirror input
+XMin INMID MIRIN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 30 um2 unit, 0.55 V at 50 nA at ss_cold
+XMcin MIRIN VCASC INMID VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ low-threshold cascode
+
+* Ten output units
+* Separate instances, so that each unit draws its own mismatch and the ten average.
+XMout0 OUTMID MIRIN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
+XMout1 OUTMID MIRIN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
+XMout2 OUTMID MIRIN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
+XMout3 OUTMID MIRIN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
+XMout4 OUTMID MIRIN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
+XMout5 OUTMID MIRIN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
+XMout6 OUTMID MIRIN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
+XMout7 OUTMID MIRIN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
+XMout8 OUTMID MIRIN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
+XMout9 OUTMID MIRIN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
+XMcout SUM VCASC OUTMID VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 m=10 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ ten input cascodes, same density
+
+* Steering pair
+XMsel COL ROW SUM VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ small, little charge to inject
+XMdump DUMP ROW_B SUM VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ matches the select switch
+.ends
+
+.subckt pixel DET ROW ROW_B COL DUMP COMS COMG VNW VCASC VDD VSS
+Xamplifier DET GATE COMS COMG VNW VSS sbdi_amplifier
+Xmirror DET GATE ROW ROW_B COL DUMP VCASC VNW VSS injection_mirror
+.ends

@@ -1,0 +1,112 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut of the column was built, with its cause and the fix. Figures are
+from schematic runs at tt unless an entry names another corner.
+
+Readout chain
+-------------
+
+Short-channel followers
+   The first followers (PMOS at L = 0.35 um, NMOS at L = 0.15 um) gave a chain gain of 0.857 at tt, because
+   drain-induced barrier lowering moved their thresholds over the swing. The PMOS follower is now at L = 1 um and
+   the output follower at L = 0.5 um, which gives 0.952.
+
+Slow clamp switch at ss_cold
+   A plain nfet_01v8 of 0.5/0.15 um had a time constant near 38 ns on the 1 pF clamp capacitor at ss_cold. It left
+   CL 10 mV off VCLAMP at release, and the error followed the previous row as a lag. A low-threshold 2/0.15 um
+   switch brings it to about 1 mV.
+
+Slow 4 pF reset
+   With the 4 pF setting, INT was 5.4 mV short of VRST when RESET_B rose (time constant 14 ns). The reset switch
+   is now 8/0.15 um and the 4 pF switch 4/0.15 um, which leaves 0.9 mV.
+
+Dark level above the sampler switch's reach at ss_cold
+   With VCLAMP at 0.7 V the dark level at OUT was 0.85 V at ss_cold, where the sampler's NMOS switch, its gate at
+   1.62 V, no longer settles, and the settle bench read 36 mV. VCLAMP is now 0.62 V (0.47 mV at ss_cold). The
+   level shift from CL to OUT moves by 0.22 V between ss_cold and ff_hot, so at ff_hot a full-scale OUT comes
+   within 31 mV of VSS; this stays open for the corners.
+
+Sampler fixture called kit devices from M and C lines
+   The kit's MOS and MIM devices are subcircuits, and ngspice stopped with "could not find a valid modelname".
+   The fixture now calls them from X lines.
+
+Bias and sequencer
+------------------
+
+Co-simulated outputs read 0 at the operating point
+   d_cosim sets every output to 0 and runs Icarus only from the first time step, so the operating point had
+   RESET_B high and CLAMP, ISO and SAMPLE low. In the sequencer fixture rst_n now also forces reset, clamp, iso and
+   sample high through digital OR gates, as the flops' asynchronous set does.
+
+Outputs unknown until the first clock edge
+   A reset asserted at time zero gives Icarus no event, so its outputs stay unknown until a clock edge. Every bench
+   keeps rst_n low across at least one rising clock edge.
+
+A clock edge counted twice
+   A clock passing 0, unknown and then 1 gives Verilog two rising edges. The input bridge has one threshold at
+   half the supply, so it never passes an unknown.
+
+Replica fractions off
+   Short-channel effects made a VBP unit lengthened to L = 20 um carry 30 nA instead of 50 nA, and one at
+   L = 4 um 158 nA instead of 250 nA. The lengths were set from kit runs (L = 12 um gives 48 to 53 nA over the
+   corners).
+
+VISO slow after each row start
+   Each row start charges the Miso gate from VISO. With a 250 nA replica VISO was still 14 mV low when
+   integration began. The replica now runs at 1 uA with four Miso units and a sixteen-unit level diode, and
+   VISO is back within 0.1 mV.
+
+Output bit order of the co-simulation
+   The Icarus bridge sends a vector most significant bit first, so the d_cosim output list begins with row 15.
+
+Bias pin joined to VBN by a transistor
+   A subcircuit cannot join two ports, and the first bias block joined the IBIAS pin to VBN through an always-on
+   transistor. VBN is now a diode of its own fed from the VBP mirror, so the pin's outside load never reaches
+   the column's sinks.
+
+SBDI input
+----------
+
+Pair far from deep weak inversion
+   With W/L 40 at L near 0.45 um the loop gain was only 12 to 14, because the kit's pfet_01v8_lvt has an intrinsic
+   gain of about 14 there and its gm/I never exceeds 17 to 20. The pair is now 30/1.5 um (four fingers).
+
+Weak common-mode margin
+   With 16 um2 loads the margin of all sixteen loops moving together was 22 to 33 degrees. MPiL and MNlL are now
+   three units each, so the tail carries 30 uA for 19 branches.
+
+MP1 gate above DET at ff_hot and 5 nA
+   With MP1 at W/L 50 in a well on DET, the gate had to rise above DET, MPi went into triode and DET sat 20 to
+   30 mV low. MP1 is now W/L 14 in the pair's well, which sits one diode under VDD.
+
+Well bias too flat over the corners
+   A 300 kOhm resistor from COMS gave 0.31 to 0.40 V of forward bias at every corner, too much at ff_hot and too
+   little at ss_cold. VNW is now a diode under VDD: forward 0.24 to 0.47 V at ss_cold, reverse at tt and ff_hot.
+
+Multiplier dropped on a block
+   ngspice drops m on an instance of a subcircuit that holds the kit's devices, with no message, so a filler
+   pixel with m=15 counted once. Every bench now carries fifteen separate filler pixels.
+
+Benches and measurement
+-----------------------
+
+Transient step of the mirror bench
+   A 1 ns maximum step took 58 s a sample; a 10 ns step gives the same charges in 12 s.
+
+Measures on an expression
+   A control-mode measure does not take an expression such as v(det0)-v(vcom), and ngspice stopped with "no such
+   vector". The frame bench now measures each node and subtracts.
+
+Instance names in a loop
+   In the frame bench, @i.xdet$pixel.idet read the variable "pixel.idet". The name is now written
+   @i.xdet{$pixel}.idet.
+
+Noise analysis without an input
+   The noise runs named VCOM's source, which has no AC value; the first run stopped without convergence and the
+   others found no input. A noiseless reference source now serves as the noise input.
+
+Resonance of the holding inductors
+   The inductors that hold INT and CL for the operating point were 1 MH, which resonates with about 1 pF near
+   160 Hz and put a false peak in the chain's noise (1693 electrons). At 1e12 H the resonance lies near 0.1 Hz,
+   below the sweep, and the chain reads 462 electrons.

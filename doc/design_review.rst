@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan of the column was reviewed before any circuit was drawn, by working concrete cases through it at the worst
+corner: headroom, range, stability and start-up with real loads, the sequencer's order of events, and the budgets.
+Each fault below was shown with its failing case, and the plan was changed before the first circuit. The last
+column names the bench, specification row or test that must keep it covered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At ss_cold a PMOS pair at VCOM = 1.0 V needs COMS at or above VDD = 1.62 V, so the tail leaves
+       saturation and the branch currents and phase margin collapse. At VCOM = 0.7 V an MP1 with its well on
+       VDD would need a gate below 0 V.
+     - blocks
+     - Pair in deep weak inversion (W/L near 40) in one well VNW held about 0.3 V below COMS; MP1 in its own
+       well on DET; mirror input at least 0.1 V under DET.
+     - rows bias_stability and loop_stability at VCOM 0.7 and 1.0 V at every corner
+   * - 2
+     - Two NMOS followers with their bodies on VSS give a chain gain near 0.62, so full scale at OUT falls to
+       0.27 V at ss_cold with the MIM capacitance high.
+     - blocks
+     - Both NMOS followers in deep n-well with the body on the source; chain gain of at least 0.72 budgeted.
+     - rows function and four_pf
+   * - 3
+     - The sampler was never discharged, so a falling full-scale step slewed at 2 uA into 2.2 pF and missed
+       SAMPLE fall by 3 to 5 mV. The settling bench compared the held charge with itself and could not fail.
+     - blocks
+     - DISCH and SAMPLE rise together, so every approach is rising; the settle bench compares the sample at
+       SAMPLE fall with the same row sampled 2 us longer, in both directions.
+     - settle bench, row settling; frame readings in alternating low and high order
+   * - 4
+     - Phase margin at 50 nA falls with the square of the loop gain, which grows 1.5 times from hot to cold.
+       A plain break at the MP1 gate drops its gate capacitance and reads several degrees high.
+     - endangers
+     - Loop gain window of 40 at ff_hot to 75 at ss_cold; branches at 1.5 to 2 uA; amplifier output node under
+       about 20 fF; two-injection probe at the MP1 gate.
+     - loop bench, row loop_stability
+   * - 5
+     - pfet_01v8_lvt matching is 10.9 mV um per device, so small pair devices give a 3-sigma offset of about
+       50 mV; small mirror units give a gain sigma up to 5.6%.
+     - blocks
+     - Pair devices of at least 8 um2; mirror units of at least 30 um2 as separate instances.
+     - spread and mirror benches, 50 samples each
+   * - 6
+     - An active-high reset through non-inverting buffers to the PMOS reset switch keeps INT in reset through
+       integration, while the sequencer's own testbench passes.
+     - blocks
+     - Ports are named by the level at the gate, and RESET_B is driven through a kit inverter.
+     - row function_typical; the frame's start check
+   * - 7
+     - With no current, Miso keeps charging COL from INT in weak inversion after the row opens, which moves
+       the reading by up to 1.5% of full scale.
+     - endangers
+     - ISO switches the Miso gate to VSS from the end of integration to the next row, so INT is frozen
+       through SAMPLE.
+     - rows inl and settling
+   * - 8
+     - An unselected mirror output collapses to 0 V and kicks the band-limited mirror gate when its row
+       returns, adding 3 to 8% to the next reading.
+     - breaks model agreement
+     - ROW and ROW_B steer the mirror current onto COL or onto DUMP, held at COL's level, so it never stops.
+     - mirror bench with rows switching at the row timing; row inl
+   * - 9
+     - From a start with uic, DET needs up to 226 us to reach VCOM, and most rows of a frame read with MP1
+       still off, silently.
+     - blocks
+     - No uic; the sequencer's reset state gives INT, COL, CL and the sampler DC paths; every transient bench
+       checks each DET within 3 mV of VCOM before the first integration and prints no figure otherwise.
+     - start check in the bias, frame and settle benches
+
+Later findings
+--------------
+
+The cases below came from a second reading of the plan and from the first circuits. Each was shown by the
+shortest run that could show it, at tt on the schematic unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - A bench with one pixel gives the column half's tail to two branches, several times the branch current
+       that ships, so stability, offset and noise are judged on the wrong amplifier. The loop bench with one
+       pixel read 81.7 and 70.0 degrees at 50 nA (VCOM 0.7 and 1.0 V) against 59.1 and 52.0 degrees with
+       sixteen.
+     - endangers
+     - Every bench with fewer than sixteen pixels carries fifteen more, each with its detector, on the dump line.
+       They are separate instances because ngspice drops m on a subcircuit that holds the kit's devices.
+     - bias, spread, mirror, loop and noise benches
+   * - 11
+     - With all sixteen pixels moving together, nearly all of the correction passes through MPiL, the diode
+       MNlL and COMG, whose pole a one-pixel probe does not load. With loads of 16 um2 the common-mode margin was
+       22 to 33 degrees.
+     - blocks
+     - MPiL and MNlL are three units each, which puts the COMG pole near 16 MHz under 0.3 pF of wire. The loop
+       bench breaks all sixteen loops and drives them together.
+     - project row loop_common_mode, at VCOM 0.7 and 1.0 V at every corner
+   * - 12
+     - MP1 with its well on DET had to take its gate above DET at ff_hot and 5 nA, which left MPi in triode, the
+       loop gain at 1 to 6 and DET 20 to 30 mV low.
+     - blocks
+     - MP1 sits in the pair's well VNW, which is one diode under VDD, and has W/L 14. This changes the plan, where
+       MP1's well was on DET.
+     - rows bias_stability and loop_stability
+   * - 13
+     - The start check holds every DET within 3 mV of VCOM, but a five-transistor amplifier with a loop gain of
+       40 to 75 leaves a systematic offset of (MP1 gate minus COMG) over the gain, 5.6 mV at tt and VCOM 0.7 V,
+       and mismatch adds a sigma of 2.7 mV, both well inside the specification's bias spread. The check then
+       voids runs that have no start fault.
+     - blocks measurement
+     - None yet. The check stays as planned, and the rows that it voids stay open; the offset must shrink, or the
+       check must compare DET with its own settled level.
+     - rows bias_stability (VCOM 0.7 V) and mirror_spread, listed as open

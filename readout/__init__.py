@@ -1,0 +1,1 @@
+"""Measurements that the column readout's benches call."""
