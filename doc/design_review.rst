@@ -116,10 +116,13 @@ shortest run that could show it, at tt on the schematic unless stated.
        MP1's well was on DET.
      - rows bias_stability and loop_stability
    * - 13
-     - The start check holds every DET within 3 mV of VCOM, but a five-transistor amplifier with a loop gain of
-       40 to 75 leaves a systematic offset of (MP1 gate minus COMG) over the gain, 5.6 mV at tt and VCOM 0.7 V,
-       and mismatch adds a sigma of 2.7 mV, both well inside the specification's bias spread. The check then
-       voids runs that have no start fault.
+     - The start check holds every DET within 3 mV of VCOM, but a five-transistor amplifier whose gain is held
+       to 40 to 75 for stability leaves a systematic offset of (MP1 gate minus COMG) over that gain. At tt and
+       50 nA it runs from +5.6 mV at VCOM 0.7 V through +2.3 mV at 0.85 V to -0.9 mV at 1.0 V (a gain of about
+       56), and mismatch adds a sigma of 2.7 mV a pixel, all well inside the specification's bias spread. The
+       check then voids runs that have no start fault: the bias bench at VCOM 0.7 V, the frame at ss_cold and
+       ff_hot, and every mismatch sample of the mirror bench, where the largest of sixteen offsets always
+       exceeds 3 mV.
      - blocks measurement
      - None yet. The check stays as planned, and the rows that it voids stay open; the offset must shrink, or the
        check must compare DET with its own settled level.
