@@ -22,3 +22,39 @@ Xbuf IN VSS VSS VDDD VDDD OUT sky130_fd_sc_hd__buf_2
 .subckt drive_b IN OUT VDDD VSS
 Xinv IN VSS VSS VDDD VDDD OUT sky130_fd_sc_hd__inv_2
 .ends
+
+* Fifteen unselected pixels with their detectors, rows on the dump line
+* A bench with one pixel under test adds these, so that every amplifier branch carries its column current.
+* They are separate instances because ngspice drops m on a subcircuit that holds the kit's devices.
+.subckt unselected_pixels COL DUMP COMS COMG VNW VCASC DETCOM VDD VSS idet=50n
+Xdet1 DET1 DETCOM detector idet={idet}
+Xpixel1 DET1 VSS VDD COL DUMP COMS COMG VNW VCASC VDD VSS pixel
+Xdet2 DET2 DETCOM detector idet={idet}
+Xpixel2 DET2 VSS VDD COL DUMP COMS COMG VNW VCASC VDD VSS pixel
+Xdet3 DET3 DETCOM detector idet={idet}
+Xpixel3 DET3 VSS VDD COL DUMP COMS COMG VNW VCASC VDD VSS pixel
+Xdet4 DET4 DETCOM detector idet={idet}
+Xpixel4 DET4 VSS VDD COL DUMP COMS COMG VNW VCASC VDD VSS pixel
+Xdet5 DET5 DETCOM detector idet={idet}
+Xpixel5 DET5 VSS VDD COL DUMP COMS COMG VNW VCASC VDD VSS pixel
+Xdet6 DET6 DETCOM detector idet={idet}
+Xpixel6 DET6 VSS VDD COL DUMP COMS COMG VNW VCASC VDD VSS pixel
+Xdet7 DET7 DETCOM detector idet={idet}
+Xpixel7 DET7 VSS VDD COL DUMP COMS COMG VNW VCASC VDD VSS pixel
+Xdet8 DET8 DETCOM detector idet={idet}
+Xpixel8 DET8 VSS VDD COL DUMP COMS COMG VNW VCASC VDD VSS pixel
+Xdet9 DET9 DETCOM detector idet={idet}
+Xpixel9 DET9 VSS VDD COL DUMP COMS COMG VNW VCASC VDD VSS pixel
+Xdet10 DET10 DETCOM detector idet={idet}
+Xpixel10 DET10 VSS VDD COL DUMP COMS COMG VNW VCASC VDD VSS pixel
+Xdet11 DET11 DETCOM detector idet={idet}
+Xpixel11 DET11 VSS VDD COL DUMP COMS COMG VNW VCASC VDD VSS pixel
+Xdet12 DET12 DETCOM detector idet={idet}
+Xpixel12 DET12 VSS VDD COL DUMP COMS COMG VNW VCASC VDD VSS pixel
+Xdet13 DET13 DETCOM detector idet={idet}
+Xpixel13 DET13 VSS VDD COL DUMP COMS COMG VNW VCASC VDD VSS pixel
+Xdet14 DET14 DETCOM detector idet={idet}
+Xpixel14 DET14 VSS VDD COL DUMP COMS COMG VNW VCASC VDD VSS pixel
+Xdet15 DET15 DETCOM detector idet={idet}
+Xpixel15 DET15 VSS VDD COL DUMP COMS COMG VNW VCASC VDD VSS pixel
+.ends

@@ -33,36 +33,7 @@ Iprobe0_a 0 gx0_a dc 0 ac 0
 Xinj0_a det0_a gy0_a vdd 0 col_a dump_a vcasc_a vnw_a 0 injection_mirror
 
 * Fifteen closed pixels on the dump
-Xdet1_a det1_a vcom_src detector idet={idet}
-Xpixel1_a det1_a 0 vdd col_a dump_a coms_a comg_a vnw_a vcasc_a vdd 0 pixel
-Xdet2_a det2_a vcom_src detector idet={idet}
-Xpixel2_a det2_a 0 vdd col_a dump_a coms_a comg_a vnw_a vcasc_a vdd 0 pixel
-Xdet3_a det3_a vcom_src detector idet={idet}
-Xpixel3_a det3_a 0 vdd col_a dump_a coms_a comg_a vnw_a vcasc_a vdd 0 pixel
-Xdet4_a det4_a vcom_src detector idet={idet}
-Xpixel4_a det4_a 0 vdd col_a dump_a coms_a comg_a vnw_a vcasc_a vdd 0 pixel
-Xdet5_a det5_a vcom_src detector idet={idet}
-Xpixel5_a det5_a 0 vdd col_a dump_a coms_a comg_a vnw_a vcasc_a vdd 0 pixel
-Xdet6_a det6_a vcom_src detector idet={idet}
-Xpixel6_a det6_a 0 vdd col_a dump_a coms_a comg_a vnw_a vcasc_a vdd 0 pixel
-Xdet7_a det7_a vcom_src detector idet={idet}
-Xpixel7_a det7_a 0 vdd col_a dump_a coms_a comg_a vnw_a vcasc_a vdd 0 pixel
-Xdet8_a det8_a vcom_src detector idet={idet}
-Xpixel8_a det8_a 0 vdd col_a dump_a coms_a comg_a vnw_a vcasc_a vdd 0 pixel
-Xdet9_a det9_a vcom_src detector idet={idet}
-Xpixel9_a det9_a 0 vdd col_a dump_a coms_a comg_a vnw_a vcasc_a vdd 0 pixel
-Xdet10_a det10_a vcom_src detector idet={idet}
-Xpixel10_a det10_a 0 vdd col_a dump_a coms_a comg_a vnw_a vcasc_a vdd 0 pixel
-Xdet11_a det11_a vcom_src detector idet={idet}
-Xpixel11_a det11_a 0 vdd col_a dump_a coms_a comg_a vnw_a vcasc_a vdd 0 pixel
-Xdet12_a det12_a vcom_src detector idet={idet}
-Xpixel12_a det12_a 0 vdd col_a dump_a coms_a comg_a vnw_a vcasc_a vdd 0 pixel
-Xdet13_a det13_a vcom_src detector idet={idet}
-Xpixel13_a det13_a 0 vdd col_a dump_a coms_a comg_a vnw_a vcasc_a vdd 0 pixel
-Xdet14_a det14_a vcom_src detector idet={idet}
-Xpixel14_a det14_a 0 vdd col_a dump_a coms_a comg_a vnw_a vcasc_a vdd 0 pixel
-Xdet15_a det15_a vcom_src detector idet={idet}
-Xpixel15_a det15_a 0 vdd col_a dump_a coms_a comg_a vnw_a vcasc_a vdd 0 pixel
+Xrest_a col_a dump_a coms_a comg_a vnw_a vcasc_a vcom_src vdd 0 unselected_pixels idet={idet}
 
 * Column for the common-mode loop
 Ibias_b vdd ibias_b 1u

@@ -44,49 +44,20 @@ Xdet0 det0 vcom_src detector idet={idet}
 Xpixel0 det0 row row_b col0 dump coms comg vnw vcasc vdd 0 pixel
 Vmeter col col0 0
 
-* Fifteen more pixels on the dump, so that each amplifier branch carries its column current
-Xdet1 det1 vcom_src detector idet={idet}
-Xpixel1 det1 0 vdd col dump coms comg vnw vcasc vdd 0 pixel
-Xdet2 det2 vcom_src detector idet={idet}
-Xpixel2 det2 0 vdd col dump coms comg vnw vcasc vdd 0 pixel
-Xdet3 det3 vcom_src detector idet={idet}
-Xpixel3 det3 0 vdd col dump coms comg vnw vcasc vdd 0 pixel
-Xdet4 det4 vcom_src detector idet={idet}
-Xpixel4 det4 0 vdd col dump coms comg vnw vcasc vdd 0 pixel
-Xdet5 det5 vcom_src detector idet={idet}
-Xpixel5 det5 0 vdd col dump coms comg vnw vcasc vdd 0 pixel
-Xdet6 det6 vcom_src detector idet={idet}
-Xpixel6 det6 0 vdd col dump coms comg vnw vcasc vdd 0 pixel
-Xdet7 det7 vcom_src detector idet={idet}
-Xpixel7 det7 0 vdd col dump coms comg vnw vcasc vdd 0 pixel
-Xdet8 det8 vcom_src detector idet={idet}
-Xpixel8 det8 0 vdd col dump coms comg vnw vcasc vdd 0 pixel
-Xdet9 det9 vcom_src detector idet={idet}
-Xpixel9 det9 0 vdd col dump coms comg vnw vcasc vdd 0 pixel
-Xdet10 det10 vcom_src detector idet={idet}
-Xpixel10 det10 0 vdd col dump coms comg vnw vcasc vdd 0 pixel
-Xdet11 det11 vcom_src detector idet={idet}
-Xpixel11 det11 0 vdd col dump coms comg vnw vcasc vdd 0 pixel
-Xdet12 det12 vcom_src detector idet={idet}
-Xpixel12 det12 0 vdd col dump coms comg vnw vcasc vdd 0 pixel
-Xdet13 det13 vcom_src detector idet={idet}
-Xpixel13 det13 0 vdd col dump coms comg vnw vcasc vdd 0 pixel
-Xdet14 det14 vcom_src detector idet={idet}
-Xpixel14 det14 0 vdd col dump coms comg vnw vcasc vdd 0 pixel
-Xdet15 det15 vcom_src detector idet={idet}
-Xpixel15 det15 0 vdd col dump coms comg vnw vcasc vdd 0 pixel
+* Fifteen more pixels on the dump
+Xrest col dump coms comg vnw vcasc vcom_src vdd 0 unselected_pixels idet={idet}
 
 .control
 set num_threads=1
-save v(det0) v(det1) v(det2) v(det3) v(det4) v(det5) v(det6) v(det7) v(det8) v(det9) v(det10) v(det11) v(det12) v(det13) v(det14) v(det15) v(vcom_src) i(vmeter)
+save v(det0) v(xrest.det1) v(xrest.det2) v(xrest.det3) v(xrest.det4) v(xrest.det5) v(xrest.det6) v(xrest.det7) v(xrest.det8) v(xrest.det9) v(xrest.det10) v(xrest.det11) v(xrest.det12) v(xrest.det13) v(xrest.det14) v(xrest.det15) v(vcom_src) i(vmeter)
 
 * 5 nA
 alterparam idet=5n
 reset
 tran 10n 8.5u
 let worst = 0
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran det_level find v(det$k) at=1.075u
+foreach node det0 xrest.det1 xrest.det2 xrest.det3 xrest.det4 xrest.det5 xrest.det6 xrest.det7 xrest.det8 xrest.det9 xrest.det10 xrest.det11 xrest.det12 xrest.det13 xrest.det14 xrest.det15
+  meas tran det_level find v($node) at=1.075u
   let offset = abs(det_level - v(vcom_src)[0])
   if offset > worst
     let worst = offset
@@ -101,8 +72,8 @@ alterparam idet=50n
 reset
 tran 10n 8.5u
 let worst = 0
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran det_level find v(det$k) at=1.075u
+foreach node det0 xrest.det1 xrest.det2 xrest.det3 xrest.det4 xrest.det5 xrest.det6 xrest.det7 xrest.det8 xrest.det9 xrest.det10 xrest.det11 xrest.det12 xrest.det13 xrest.det14 xrest.det15
+  meas tran det_level find v($node) at=1.075u
   let offset = abs(det_level - v(vcom_src)[0])
   if offset > worst
     let worst = offset

@@ -44,37 +44,7 @@ Xbias_p IBIAS_P VBN_P VBP_P VCASC_P VISO_P VDD 0 bias
 Xhalf VCOM COMS COMG VNW VBP_P VBN_P VDD 0 column_half
 Xdet DET DETCOM detector idet=50n
 Xpixel DET ON OFF COL DUMP COMS COMG VNW VCASC_P VDD 0 pixel
-* Separate instances, because ngspice drops m on a subcircuit that holds the kit's devices.
-Xdet1 DET1 DETCOM detector idet=50n
-Xpixel1 DET1 OFF ON COL DUMP COMS COMG VNW VCASC_P VDD 0 pixel
-Xdet2 DET2 DETCOM detector idet=50n
-Xpixel2 DET2 OFF ON COL DUMP COMS COMG VNW VCASC_P VDD 0 pixel
-Xdet3 DET3 DETCOM detector idet=50n
-Xpixel3 DET3 OFF ON COL DUMP COMS COMG VNW VCASC_P VDD 0 pixel
-Xdet4 DET4 DETCOM detector idet=50n
-Xpixel4 DET4 OFF ON COL DUMP COMS COMG VNW VCASC_P VDD 0 pixel
-Xdet5 DET5 DETCOM detector idet=50n
-Xpixel5 DET5 OFF ON COL DUMP COMS COMG VNW VCASC_P VDD 0 pixel
-Xdet6 DET6 DETCOM detector idet=50n
-Xpixel6 DET6 OFF ON COL DUMP COMS COMG VNW VCASC_P VDD 0 pixel
-Xdet7 DET7 DETCOM detector idet=50n
-Xpixel7 DET7 OFF ON COL DUMP COMS COMG VNW VCASC_P VDD 0 pixel
-Xdet8 DET8 DETCOM detector idet=50n
-Xpixel8 DET8 OFF ON COL DUMP COMS COMG VNW VCASC_P VDD 0 pixel
-Xdet9 DET9 DETCOM detector idet=50n
-Xpixel9 DET9 OFF ON COL DUMP COMS COMG VNW VCASC_P VDD 0 pixel
-Xdet10 DET10 DETCOM detector idet=50n
-Xpixel10 DET10 OFF ON COL DUMP COMS COMG VNW VCASC_P VDD 0 pixel
-Xdet11 DET11 DETCOM detector idet=50n
-Xpixel11 DET11 OFF ON COL DUMP COMS COMG VNW VCASC_P VDD 0 pixel
-Xdet12 DET12 DETCOM detector idet=50n
-Xpixel12 DET12 OFF ON COL DUMP COMS COMG VNW VCASC_P VDD 0 pixel
-Xdet13 DET13 DETCOM detector idet=50n
-Xpixel13 DET13 OFF ON COL DUMP COMS COMG VNW VCASC_P VDD 0 pixel
-Xdet14 DET14 DETCOM detector idet=50n
-Xpixel14 DET14 OFF ON COL DUMP COMS COMG VNW VCASC_P VDD 0 pixel
-Xdet15 DET15 DETCOM detector idet=50n
-Xpixel15 DET15 OFF ON COL DUMP COMS COMG VNW VCASC_P VDD 0 pixel
+Xrest COL DUMP COMS COMG VNW VCASC_P DETCOM VDD 0 unselected_pixels idet=50n
 Xint_p COL DUMP SFOUT_P VISO_P ON VRST ON OFF VBN_P VDD 0 integrator
 Lint_p xint_p.int int_level 1e12
 Iprobe_p 0 xint_p.int dc 0 ac 1

@@ -1,8 +1,10 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut of the column was built, with its cause and the fix. Figures are
-from schematic runs at tt unless an entry names another corner.
+Each entry is a failure met while the first cut of the column was built, with its cause and the fix. Every
+figure comes from a schematic simulation made while designing: `signoff sim` of the block's own bench (settle,
+loop, bias, mirror, noise, frame) or a plain ngspice deck of the block at the kit's corner, at tt unless the
+entry names another corner. None is from an extracted layout or the model.
 
 Readout chain
 -------------
@@ -110,3 +112,9 @@ Resonance of the holding inductors
    The inductors that hold INT and CL for the operating point were 1 MH, which resonates with about 1 pF near
    160 Hz and put a false peak in the chain's noise (1693 electrons). At 1e12 H the resonance lies near 0.1 Hz,
    below the sweep, and the chain reads 462 electrons.
+
+Frame figures lost when the start check voids a run
+   When the start check fails, the frame deck prints no reading, and the first frame post-processing stopped
+   with an error, which signoff counts as a broken bench rather than a missing figure. It now says that there is
+   no reading and prints no figure, so the row reads as not measured; a partial or garbled set of readings still
+   stops it with an error.

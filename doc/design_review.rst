@@ -4,7 +4,9 @@ Design review
 The plan of the column was reviewed before any circuit was drawn, by working concrete cases through it at the worst
 corner: headroom, range, stability and start-up with real loads, the sequencer's order of events, and the budgets.
 Each fault below was shown with its failing case, and the plan was changed before the first circuit. The last
-column names the bench, specification row or test that must keep it covered.
+column names the bench, specification row or test that must keep it covered. The figures in this first table
+are the review's hand calculations on the kit's model cards, with the key device figures taken from kit DC runs;
+none of them comes from this project's circuits.
 
 .. list-table::
    :header-rows: 1
@@ -80,7 +82,13 @@ Later findings
 --------------
 
 The cases below came from a second reading of the plan and from the first circuits. Each was shown by the
-shortest run that could show it, at tt on the schematic unless stated.
+shortest run that could show it, all on the schematic:
+
+- 10: `signoff sim` of the loop bench at tt, once as committed and once in a copy without the fifteen
+  unselected pixels.
+- 11 and 12: loop and bias bench runs of the earlier pixel and column half sizes, made while designing.
+- 13: `signoff sim` of the spread bench at tt with VCOM at 0.7, 0.85 and 1.0 V, and the sign-off run of
+  commit b14d515 for the voided runs and the 50 mirror samples.
 
 .. list-table::
    :header-rows: 1

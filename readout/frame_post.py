@@ -1,11 +1,7 @@
 """Frame figures from the frame bench's log: full scale and integral nonlinearity of the 16 readings."""
 
-import os
-import sys
-from pathlib import Path
-
 from .linearity import fit
-from .logfile import read_values, series
+from .logfile import read_values, run_folder, series
 
 PIXELS = 16
 
@@ -21,10 +17,7 @@ def figures(log):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else "")
-    if not folder:
-        sys.exit("frame_post: give the run folder as SIGNOFF_DIR or as the argument")
-    found = figures(Path(folder) / "run.log")
+    found = figures(run_folder("frame_post") / "run.log")
     if found is None:
         print("frame_post: the bench printed no reading, so there is no frame figure")
         return

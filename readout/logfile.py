@@ -1,7 +1,10 @@
 """Reads the `name = number` lines that a bench printed."""
 
 import math
+import os
 import re
+import sys
+from pathlib import Path
 
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
@@ -33,3 +36,11 @@ def series(values, prefix, count):
             raise ValueError(f"{name} was printed {len(values.get(name, []))} times, not once")
         found.append(values[name][0])
     return found
+
+
+def run_folder(program):
+    """The bench's run folder: SIGNOFF_DIR under signoff, else the first argument."""
+    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else "")
+    if not folder:
+        sys.exit(f"{program}: give the run folder as SIGNOFF_DIR or as the argument")
+    return Path(folder)

@@ -8,12 +8,11 @@ The bench leaves, in its run folder:
   chain_gain.txt     f, re, im of INT, CL and the sampler for a test current into INT
 """
 
-import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
+from .logfile import run_folder
 from .noise import electrons, sampled_variance, window_variance
 
 WINDOW = 2e-6
@@ -72,10 +71,7 @@ def figures(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else "")
-    if not folder:
-        sys.exit("noise_post: give the run folder as SIGNOFF_DIR or as the argument")
-    pixel, chain, total = figures(folder)
+    pixel, chain, total = figures(run_folder("noise_post"))
     print("Estimate from .noise: ngspice has no periodic noise analysis.")
     print(f"pixel_electrons = {pixel:.6g}")
     print(f"chain_electrons = {chain:.6g}")
