@@ -24,7 +24,7 @@ Infrared Focal Plane Array" (section II), scaled to a 1.8 V process, with true C
 
 ## Results
 
-Figures from `signoff run signoff/readout.toml` (the CI run of commit b14d515, 2026-12-20), every one on the
+Figures from `signoff run signoff/readout.toml` (the CI run of commit 3b2b2b3, 2026-12-20; the earlier run of b14d515 gave the same figures), every one on the
 schematic with estimated wire loads; nothing is drawn yet. The verdict of that run is SIGNOFF OPEN: every row
 that failed is on the open list in signoff/pending.
 
