@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl pytest signoff test frame clean
+.PHONY: all rtl pytest signoff test frame wrong-start clean
 
 all: rtl
 
@@ -14,11 +14,15 @@ build/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
+# The drawn column core, always redrawn from its script
+layout:
+	$${PYTHON_EXE:-python3} tools/draw_core.py build/gds/column_core.gds
+
 pytest:
 	python3 -m pytest -q tests
 
 # Every configuration, whole; the open items are printed after the verdicts
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
@@ -31,3 +35,12 @@ frame: rtl
 
 clean:
 	rm -rf build
+
+# The bias bench started with uic, outside CI: its start check must void both runs
+wrong-start:
+	mkdir -p build/wrong_start
+	sed -e 's/^tran 10n 8.5u$$/tran 10n 8.5u uic/' -e 's#^\.include #.include ../../benches/#' \
+		-e 's#benches/\.\./circuits/#circuits/#' benches/bias.sp > build/wrong_start/bias.sp
+	printf 'include = "signoff/readout.toml"\n[[bench]]\nname = "bias_uic"\ndeck = "build/wrong_start/bias.sp"\n' \
+		> build/wrong_start/wrong_start.toml
+	$(SIGNOFF) sim build/wrong_start/wrong_start.toml bias_uic --corner tt --at vcom=0.7,1.0 -j 2 --out build/wrong_start/run

@@ -25,7 +25,8 @@ Xinv IN VSS VSS VDDD VDDD OUT sky130_fd_sc_hd__inv_2
 
 * Fifteen unselected pixels with their detectors, rows on the dump line
 * A bench with one pixel under test adds these, so that every amplifier branch carries its column current.
-* They are separate instances because ngspice drops m on a subcircuit that holds the kit's devices.
+* They are separate instances so that each pixel draws its own mismatch. An m on one instance would
+* also be dropped while no kit device line of the deck carries an m of its own.
 .subckt unselected_pixels COL DUMP COMS COMG VNW VCASC DETCOM VDD VSS idet=50n
 Xdet1 DET1 DETCOM detector idet={idet}
 Xpixel1 DET1 VSS VDD COL DUMP COMS COMG VNW VCASC VDD VSS pixel

@@ -71,20 +71,28 @@ save v(hold) v(out) v(sample) v(row0) v(vcom) v(vdd) i(vdd) i(vddd) v(vcom_sourc
 + v(vclamp_source) i(vclamp) v(ibias_supply) i(vibias) v(det0) v(det1) v(det2) v(det3) v(det4) v(det5) v(det6) v(det7) v(det8) v(det9) v(det10) v(det11) v(det12) v(det13) v(det14) v(det15)
 tran 1n 43.6u 0 5n
 
-* Start check: every DET within 3 mV of VCOM before the first integration
-let worst = 0
+* Start check: every DET within 70 mV of VCOM and moved under 0.5 mV over the 0.5 us before the first integration
+let worst_error = 0
+let worst_drift = 0
+meas tran vcom_level find v(vcom) at=1u
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran det_level find v(det$k) at=1u
-  meas tran vcom_level find v(vcom) at=1u
-  let offset = abs(det_level - vcom_level)
-  if offset > worst
-    let worst = offset
+  let det_now = 1e3
+  let det_before = -1e3
+  meas tran det_now find v(det$k) at=1u
+  meas tran det_before find v(det$k) at=0.5u
+  if abs(det_now - vcom_level) > worst_error
+    let worst_error = abs(det_now - vcom_level)
+  end
+  if abs(det_now - det_before) > worst_drift
+    let worst_drift = abs(det_now - det_before)
   end
 end
-echo "start offset (V):" $&worst
+let start_error_mv = 1000*worst_error
+let start_drift_mv = 1000*worst_drift
+print start_error_mv start_drift_mv
 
-if worst > 3m
-  echo "A DET is more than 3 mV from VCOM before the first integration, so no figure is printed."
+if start_error_mv >= 70 or start_drift_mv >= 0.5
+  echo "A DET is not settled near VCOM before the first integration, so no figure is printed."
 else
   let half = v(vdd)[0]/2
   meas tran row_start when v(row0)=$&half rise=1
@@ -96,6 +104,7 @@ else
       let row = 16
     end
     let from = row_start + row*2.5u + 2.3u
+    let held = -1e3
     meas tran held find v(hold) when v(sample)=$&half fall=1 td=$&from
     let current = @i.xdet{$pixel}.idet[dc]
     echo "current$pixel = $&current"

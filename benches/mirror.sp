@@ -49,21 +49,37 @@ Xrest col dump coms comg vnw vcasc vcom_src vdd 0 unselected_pixels idet={idet}
 
 .control
 set num_threads=1
-save v(det0) v(xrest.det1) v(xrest.det2) v(xrest.det3) v(xrest.det4) v(xrest.det5) v(xrest.det6) v(xrest.det7) v(xrest.det8) v(xrest.det9) v(xrest.det10) v(xrest.det11) v(xrest.det12) v(xrest.det13) v(xrest.det14) v(xrest.det15) v(vcom_src) i(vmeter)
+save v(det0) v(xrest.det1) v(xrest.det2) v(xrest.det3) v(xrest.det4) v(xrest.det5) v(xrest.det6) v(xrest.det7) v(xrest.det8) v(xrest.det9) v(xrest.det10) v(xrest.det11) v(xrest.det12) v(xrest.det13) v(xrest.det14) v(xrest.det15) v(vcom_src) v(vcom) i(vmeter)
+
+* Start check over both runs
+set start_error = 0
+set start_drift = 0
 
 * 5 nA
 alterparam idet=5n
 reset
 tran 10n 8.5u
-let worst = 0
+let worst_error = 0
+let worst_drift = 0
+meas tran vcom_level find v(vcom) at=1u
 foreach node det0 xrest.det1 xrest.det2 xrest.det3 xrest.det4 xrest.det5 xrest.det6 xrest.det7 xrest.det8 xrest.det9 xrest.det10 xrest.det11 xrest.det12 xrest.det13 xrest.det14 xrest.det15
-  meas tran det_level find v($node) at=1.075u
-  let offset = abs(det_level - v(vcom_src)[0])
-  if offset > worst
-    let worst = offset
+  let det_now = 1e3
+  let det_before = -1e3
+  meas tran det_now find v($node) at=1u
+  meas tran det_before find v($node) at=0.5u
+  if abs(det_now - vcom_level) > worst_error
+    let worst_error = abs(det_now - vcom_level)
+  end
+  if abs(det_now - det_before) > worst_drift
+    let worst_drift = abs(det_now - det_before)
   end
 end
-set start_error5 = "$&worst"
+if worst_error > $start_error
+  set start_error = "$&worst_error"
+end
+if worst_drift > $start_drift
+  set start_drift = "$&worst_drift"
+end
 meas tran charge5 integ i(vmeter) from=6.075u to=8.075u
 set charge5 = "$&charge5"
 
@@ -71,27 +87,40 @@ set charge5 = "$&charge5"
 alterparam idet=50n
 reset
 tran 10n 8.5u
-let worst = 0
+let worst_error = 0
+let worst_drift = 0
+meas tran vcom_level find v(vcom) at=1u
 foreach node det0 xrest.det1 xrest.det2 xrest.det3 xrest.det4 xrest.det5 xrest.det6 xrest.det7 xrest.det8 xrest.det9 xrest.det10 xrest.det11 xrest.det12 xrest.det13 xrest.det14 xrest.det15
-  meas tran det_level find v($node) at=1.075u
-  let offset = abs(det_level - v(vcom_src)[0])
-  if offset > worst
-    let worst = offset
+  let det_now = 1e3
+  let det_before = -1e3
+  meas tran det_now find v($node) at=1u
+  meas tran det_before find v($node) at=0.5u
+  if abs(det_now - vcom_level) > worst_error
+    let worst_error = abs(det_now - vcom_level)
+  end
+  if abs(det_now - det_before) > worst_drift
+    let worst_drift = abs(det_now - det_before)
   end
 end
-set start_error50 = "$&worst"
+if worst_error > $start_error
+  set start_error = "$&worst_error"
+end
+if worst_drift > $start_drift
+  set start_drift = "$&worst_drift"
+end
 meas tran charge50 integ i(vmeter) from=6.075u to=8.075u
 set charge50 = "$&charge50"
 
 * Output charge change over input charge change, one 2 us integration
 let gain = ($charge50 - $charge5)/(45n*2u)
-* Every DET must sit within 3 mV of VCOM before the first integration
-let start_error = max($start_error5, $start_error50)
-print start_error
-if start_error < 0.003
+* Every DET within 70 mV of VCOM and moved under 0.5 mV over the 0.5 us before the first integration
+let start_error_mv = 1000*$start_error
+let start_drift_mv = 1000*$start_drift
+print start_error_mv start_drift_mv
+if start_error_mv < 70 and start_drift_mv < 0.5
   print gain
 else
-  echo "A DET is more than 3 mV from VCOM before the first integration, so no figure is printed."
+  echo "A DET is not settled near VCOM before the first integration, so no figure is printed."
 end
 .endc
 .end

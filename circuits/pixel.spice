@@ -1,7 +1,7 @@
 * Pixel: SBDI input, gain-of-ten cascode mirror and current steering
 
 * The pixel is built from two halves split at the MP1 gate, so that the loop bench can break the loop
-* exactly there. Instantiate it without m: ngspice drops m on a subcircuit that holds kit transistors.
+* exactly there. Instantiate one pixel an instance, without m, so that each pixel draws its own mismatch.
 
 * Amplifier half
 .subckt sbdi_amplifier DET GATE COMS COMG VNW VSS

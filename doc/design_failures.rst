@@ -87,8 +87,10 @@ Well bias too flat over the corners
    little at ss_cold. VNW is now a diode under VDD: forward 0.24 to 0.47 V at ss_cold, reverse at tt and ff_hot.
 
 Multiplier dropped on a block
-   ngspice drops m on an instance of a subcircuit that holds the kit's devices, with no message, so a filler
-   pixel with m=15 counted once. Every bench now carries fifteen separate filler pixels.
+   A filler pixel with m=15 counted once. ngspice drops m, with no message, on an instance of a subcircuit
+   whose kit transistors carry no m of their own, and passes it once any kit device line of the deck has one.
+   Either way the copies would share one mismatch draw, so every bench now carries fifteen separate filler
+   pixels.
 
 Benches and measurement
 -----------------------
@@ -112,6 +114,14 @@ Resonance of the holding inductors
    The inductors that hold INT and CL for the operating point were 1 MH, which resonates with about 1 pF near
    160 Hz and put a false peak in the chain's noise (1693 electrons). At 1e12 H the resonance lies near 0.1 Hz,
    below the sweep, and the chain reads 462 electrons.
+
+Start window narrower than the amplifier's own offset
+   The first start check required every DET within 3 mV of VCOM before the first integration. A gain held to 40
+   to 75 for stability leaves a systematic offset of up to 5.6 mV at tt (10.6 mV at ss_cold, VCOM 0.7 V), and
+   mismatch adds a sigma of 2.7 mV a pixel, so the check voided the bias bench at VCOM 0.7 V, the frame at
+   ss_cold and ff_hot, and all 50 mirror samples, none of which had a start fault. Each DET must now lie within
+   70 mV of VCOM and have moved less than 0.5 mV in the 0.5 us before the first integration. A run started with
+   uic is still voided, by its drift.
 
 Frame figures lost when the start check voids a run
    When the start check fails, the frame deck prints no reading, and the first frame post-processing stopped

@@ -75,8 +75,9 @@ none of them comes from this project's circuits.
        still off, silently.
      - blocks
      - No uic; the sequencer's reset state gives INT, COL, CL and the sampler DC paths; every transient bench
-       checks each DET within 3 mV of VCOM before the first integration and prints no figure otherwise.
-     - start check in the bias, frame and settle benches
+       checks each DET before the first integration and prints no figure when it fails (the window of the
+       check as revised under 13).
+     - start check in the bias, mirror, frame, settle and core benches
 
 Later findings
 --------------
@@ -106,7 +107,7 @@ shortest run that could show it, all on the schematic:
        sixteen.
      - endangers
      - Every bench with fewer than sixteen pixels carries fifteen more, each with its detector, on the dump line.
-       They are separate instances because ngspice drops m on a subcircuit that holds the kit's devices.
+       They are separate instances, so that each draws its own mismatch.
      - bias, spread, mirror, loop and noise benches
    * - 11
      - With all sixteen pixels moving together, nearly all of the correction passes through MPiL, the diode
@@ -124,14 +125,14 @@ shortest run that could show it, all on the schematic:
        MP1's well was on DET.
      - rows bias_stability and loop_stability
    * - 13
-     - The start check holds every DET within 3 mV of VCOM, but a five-transistor amplifier whose gain is held
+     - The start check held every DET within 3 mV of VCOM, but a five-transistor amplifier whose gain is held
        to 40 to 75 for stability leaves a systematic offset of (MP1 gate minus COMG) over that gain. At tt and
-       50 nA it runs from +5.6 mV at VCOM 0.7 V through +2.3 mV at 0.85 V to -0.9 mV at 1.0 V (a gain of about
-       56), and mismatch adds a sigma of 2.7 mV a pixel, all well inside the specification's bias spread. The
-       check then voids runs that have no start fault: the bias bench at VCOM 0.7 V, the frame at ss_cold and
-       ff_hot, and every mismatch sample of the mirror bench, where the largest of sixteen offsets always
-       exceeds 3 mV.
+       50 nA it runs from +5.6 mV at VCOM 0.7 V through +2.3 mV at 0.85 V to -0.9 mV at 1.0 V, and mismatch
+       adds a sigma of 2.7 mV a pixel, all well inside the specification's bias spread. The check voided runs
+       that had no start fault: the bias bench at VCOM 0.7 V, the frame at ss_cold and ff_hot, and every
+       mismatch sample of the mirror bench.
      - blocks measurement
-     - None yet. The check stays as planned, and the rows that it voids stay open; the offset must shrink, or the
-       check must compare DET with its own settled level.
-     - rows bias_stability (VCOM 0.7 V) and mirror_spread, listed as open
+     - Each DET must lie within 70 mV of VCOM and have moved less than 0.5 mV over the 0.5 us before the first
+       integration, the start error and drift are printed in every run, and a lead-in row runs before the first
+       row read. A bias bench started with uic still prints no figure (Runs outside CI, Start from a wrong state).
+     - every transient bench; rows bias_stability and mirror_spread now measured

@@ -38,9 +38,9 @@ def series(values, prefix, count):
     return found
 
 
-def run_folder(program):
-    """The bench's run folder: SIGNOFF_DIR under signoff, else the first argument."""
-    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else "")
+def run_folder(program, position=1):
+    """The bench's run folder: SIGNOFF_DIR under signoff, else the command-line argument at position."""
+    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[position] if len(sys.argv) > position else "")
     if not folder:
         sys.exit(f"{program}: give the run folder as SIGNOFF_DIR or as the argument")
     return Path(folder)

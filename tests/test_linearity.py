@@ -69,7 +69,7 @@ def frame_lines(readings):
 
 def test_frame_log_gives_full_scale_and_nonlinearity(tmp_path):
     log = write_log(tmp_path / "run.log", ["Circuit: frame", *frame_lines(line(CURRENTS, 0.4)), "power_uw = 80"])
-    full_scale, inl = figures(log)
+    full_scale, inl = figures(log, 16)
     assert full_scale == pytest.approx(0.4, rel=1e-6)
     assert inl == pytest.approx(0, abs=1e-3)
 
@@ -77,21 +77,21 @@ def test_frame_log_gives_full_scale_and_nonlinearity(tmp_path):
 def test_frame_log_with_a_missing_reading_fails(tmp_path):
     lines = [line for line in frame_lines(line(CURRENTS)) if not line.startswith("reading7 ")]
     with pytest.raises(ValueError, match="reading7"):
-        figures(write_log(tmp_path / "run.log", lines))
+        figures(write_log(tmp_path / "run.log", lines), 16)
 
 
 def test_frame_log_with_a_garbled_reading_fails(tmp_path):
     lines = [line.replace("reading3 = ", "reading3 = x") for line in frame_lines(line(CURRENTS))]
     with pytest.raises(ValueError, match="reading3"):
-        figures(write_log(tmp_path / "run.log", lines))
+        figures(write_log(tmp_path / "run.log", lines), 16)
 
 
 def test_frame_log_with_a_repeated_reading_fails(tmp_path):
     lines = frame_lines(line(CURRENTS)) + ["reading3 = 0.5"]
     with pytest.raises(ValueError, match="reading3"):
-        figures(write_log(tmp_path / "run.log", lines))
+        figures(write_log(tmp_path / "run.log", lines), 16)
 
 
 def test_frame_log_without_any_reading_gives_no_figure(tmp_path):
     log = write_log(tmp_path / "run.log", ["start offset (V): 0.0064", "A DET is more than 3 mV from VCOM"])
-    assert figures(log) is None
+    assert figures(log, 16) is None

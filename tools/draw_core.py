@@ -1,0 +1,636 @@
+"""Draws the column core (column half, four pixels, integrator) on SKY130 layers into build/gds/column_core.gds."""
+
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "dnwell": (64, 18), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "npc": (95, 20), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
+    "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
+}
+TEXT = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+PIN = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+
+# Source and drain length, as the schematics' junction areas assume
+SD = 0.29
+GRID = 0.005
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+class Block:
+    """One cell, drawn in um."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+
+    def box(self, layer, x1, y1, x2, y2):
+        box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+        self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(box)
+        return box
+
+    def wire(self, layer, x1, y1, x2, y2, width):
+        half = width / 2
+        return self.box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.layout.layer(*TEXT[layer])).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+        self.cell.shapes(self.layout.layer(*PIN[layer])).insert(db.DBox(x - 0.07, y - 0.07, x + 0.07, y + 0.07))
+
+    def place(self, block, x, y):
+        self.cell.insert(db.DCellInstArray(block.cell.cell_index(), db.DTrans(db.DVector(x, y))))
+
+
+# Vias, centred on a point
+
+def via(block, level, x, y):
+    """level 0: li to met1, 1: met1 to met2, 2: met2 to met3, 3: met3 to met4."""
+    if level == 0:
+        block.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        block.box("li", x - 0.085, y - 0.175, x + 0.085, y + 0.175)
+        block.box("met1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+    elif level == 1:
+        block.box("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        block.box("met1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+        block.box("met2", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+    elif level == 2:
+        block.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        block.box("met2", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+        block.box("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    else:
+        block.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        block.box("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+        block.box("met4", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+
+def stack(block, x, y, low, high):
+    for level in range(low, high + 1):
+        via(block, level, x, y)
+
+
+def spread(length, size, pitch, margin):
+    """Offsets of as many cuts of one size as fit along a length, centred."""
+    count = max(1, int((length - 2 * margin + pitch - size) / pitch + 1e-9))
+    start = (length - (count - 1) * pitch - size) / 2
+    return [snap(start + k * pitch) for k in range(count)]
+
+
+# Transistor
+
+class Mos:
+    """Terminal shapes of one drawn transistor: strips on met1, the gate bar on li."""
+
+    def __init__(self):
+        self.source = []
+        self.drain = []
+        self.gate = None
+        self.diff = None
+        self.source_bar = None
+        self.drain_bar = None
+
+
+def mos(block, x, y, w, l, fingers=1, pmos=False, lvt=False, flip=False, rotate=False,
+        source_bar=False, drain_bar=False):
+    """A transistor with its contacts, fingers along x, width along y, the gate bar on top.
+
+    flip mirrors it top to bottom about the diffusion, and rotate swaps x and y. Strips on met1 cover
+    each source and drain; a bar joins the sources below and another the drains above the gate bar.
+    """
+    length = fingers * l + (fingers + 1) * SD
+
+    def place(u1, v1, u2, v2):
+        corners = []
+        for u, v in ((u1, v1), (u2, v2)):
+            if flip:
+                v = w - v
+            corners.append((x + v, y + u) if rotate else (x + u, y + v))
+        (a, b), (c, d) = corners
+        return a, b, c, d
+
+    def draw(layer, u1, v1, u2, v2):
+        return block.box(layer, *place(u1, v1, u2, v2))
+
+    device = Mos()
+    device.diff = draw("diff", 0, 0, length, w)
+    draw("psdm" if pmos else "nsdm", -0.125, -0.125, length + 0.125, w + 0.125)
+    if lvt:
+        draw("lvtn", -0.18, -0.18, length + 0.18, w + 0.18)
+
+    # Gate fingers and their bar
+    for finger in range(fingers):
+        left = SD + finger * (l + SD)
+        draw("poly", left, -0.13, left + l, w + 0.5)
+    bar_left, bar_right = SD, length - SD
+    if bar_right - bar_left < 0.27:
+        centre = length / 2
+        bar_left, bar_right = centre - 0.135, centre + 0.135
+    draw("poly", bar_left, w + 0.13, bar_right, w + 0.5)
+    cuts = [bar_left + offset for offset in spread(bar_right - bar_left, 0.17, 0.34, 0.05)]
+    for cut in cuts:
+        draw("licon", cut, w + 0.25, cut + 0.17, w + 0.42)
+    draw("npc", cuts[0] - 0.1, w + 0.15, cuts[-1] + 0.27, w + 0.52)
+    device.gate = draw("li", cuts[0] - 0.08, w + 0.25, cuts[-1] + 0.25, w + 0.42)
+
+    # Sources and drains
+    rows = spread(w, 0.17, 0.34, 0.06)
+    low, high = rows[0], rows[-1] + 0.17
+    contacts = [low - 0.1 + offset for offset in spread(high - low + 0.2, 0.17, 0.36, 0.0)]
+    sources, drains = [], []
+    for region in range(fingers + 1):
+        left = region * (l + SD)
+        for row in rows:
+            draw("licon", left + 0.06, row, left + 0.23, row + 0.17)
+        draw("li", left + 0.06, low - 0.1, left + 0.23, high + 0.1)
+        for contact in contacts:
+            draw("mcon", left + 0.06, contact, left + 0.23, contact + 0.17)
+        (sources if region % 2 == 0 else drains).append(left)
+    for lefts, bar, terminals in ((sources, source_bar, device.source), (drains, drain_bar, device.drain)):
+        for left in lefts:
+            bottom, top = contacts[0] - 0.06, contacts[-1] + 0.23
+            if bar and lefts is sources:
+                bottom = -0.5
+            if bar and lefts is drains:
+                top = w + 0.95
+            terminals.append(draw("met1", left + 0.03, bottom, left + 0.26, top))
+    if source_bar:
+        device.source_bar = draw("met1", sources[0] + 0.03, -0.5, sources[-1] + 0.26, -0.2)
+    if drain_bar:
+        device.drain_bar = draw("met1", drains[0] + 0.03, w + 0.65, drains[-1] + 0.26, w + 0.95)
+    return device
+
+
+# Taps
+
+def tap(block, x1, y1, x2, y2, pmos_body=False, metal=True, reach=0.0):
+    """A tap strip with contacts: p tap to the substrate, or n tap (pmos_body) to an n-well.
+
+    reach stretches its li and met1 along the strip, so that a ring's sides join its top and bottom.
+    """
+    block.box("tap", x1, y1, x2, y2)
+    block.box("nsdm" if pmos_body else "psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    horizontal = x2 - x1 >= y2 - y1
+    span = (x2 - x1) if horizontal else (y2 - y1)
+    across = (y1 + y2) / 2 if horizontal else (x1 + x2) / 2
+    cuts = spread(span - 0.4, 0.17, 0.34, 0.0)
+    for cut in cuts:
+        start = (x1 if horizontal else y1) + 0.2 + cut
+        if horizontal:
+            block.box("licon", start, across - 0.085, start + 0.17, across + 0.085)
+        else:
+            block.box("licon", across - 0.085, start, across + 0.085, start + 0.17)
+    if horizontal:
+        block.box("li", x1 + 0.04 - reach, across - 0.165, x2 - 0.04 + reach, across + 0.165)
+    else:
+        block.box("li", across - 0.165, y1 + 0.04 - reach, across + 0.165, y2 - 0.04 + reach)
+    if metal:
+        for cut in spread(span - 0.4, 0.17, 0.36, 0.0):
+            start = (x1 if horizontal else y1) + 0.2 + cut
+            if horizontal:
+                block.box("mcon", start, across - 0.085, start + 0.17, across + 0.085)
+            else:
+                block.box("mcon", across - 0.085, start, across + 0.085, start + 0.17)
+        if horizontal:
+            block.box("met1", x1 + 0.06 - reach, across - 0.145, x2 - 0.06 + reach, across + 0.145)
+        else:
+            block.box("met1", across - 0.145, y1 + 0.06 - reach, across + 0.145, y2 - 0.06 + reach)
+
+
+def ring(block, x1, y1, x2, y2, pmos_body=False, metal=True, width=0.41):
+    tap(block, x1, y1, x2, y1 + width, pmos_body, metal)
+    tap(block, x1, y2 - width, x2, y2, pmos_body, metal)
+
+    # Top and bottom reach the edge on li and met1, where the next block's ring joins them
+    for y, inner in ((y1, y1 + 0.37), (y2, y2 - 0.37)):
+        block.box("li", x1 + 0.04, y, x2 - 0.04, inner)
+        if metal:
+            block.box("met1", x1 + 0.06, y, x2 - 0.06, inner - 0.02)
+    tap(block, x1, y1 + width, x1 + width, y2 - width, pmos_body, metal, reach=width)
+    tap(block, x2 - width, y1 + width, x2, y2 - width, pmos_body, metal, reach=width)
+
+
+# Pixel
+
+PIXEL_WIDTH, PIXEL_HEIGHT = 80.0, 30.0
+UNIT_PITCH = 6.0
+# MPi in every pixel and MPiL in the column half share one vertical axis
+PAIR_CENTRE = 37.725
+BUS = {"VBP": 69.2, "VBN": 70.2, "DUMP": 71.2, "COL": 72.2, "COMG": 73.2, "COMS": 74.2, "VNW": 75.2,
+       "VCASC": 76.2, "VDD": 77.4, "VSS": 78.8}
+BUS_WIDTH = {"VDD": 1.0, "VSS": 1.0}
+# Rows of the pixel's horizontal lines on met2
+# The cascode gates' li line, which meets the VCASC bus
+VCASC_Y = 14.935
+TRACK = {"OUTMID": 7.9, "SUM": 15.6, "GATE": 16.2, "VNW": 20.0, "COMS": 24.85, "DET": 25.6, "COMG": 26.3,
+         "ROW": 27.0, "ROW_B": 27.7, "COL": 28.4, "DUMP": 29.1}
+
+
+def draw_pixel(layout):
+    pixel = Block(layout, "pixel")
+    ring(pixel, 0, 0, PIXEL_WIDTH, PIXEL_HEIGHT)
+
+    # Mirror row: dummy, five outputs, the input, five outputs, dummy
+    mirror_y, cascode_y = 1.0, 8.6
+    units = [mos(pixel, 1.0 + UNIT_PITCH * k, mirror_y, 6, 5) for k in range(13)]
+    # One implant over the row, since the units sit closer than the implant spacing
+    pixel.box("nsdm", units[0].diff.left - 0.125, mirror_y - 0.125, units[12].diff.right + 0.125, mirror_y + 6.125)
+    for k, unit in enumerate(units):
+        strip = unit.source[0]
+        pixel.box("met1", strip.left, 0.06, strip.right, strip.top)
+        if k in (0, 12):
+            strip = unit.drain[0]
+            pixel.box("met1", strip.left, 0.06, strip.right, strip.top)
+    pixel.box("li", 0.04, units[0].gate.bottom, units[0].gate.right, units[0].gate.top)
+    pixel.box("li", units[12].gate.left, units[12].gate.bottom, PIXEL_WIDTH - 0.04, units[12].gate.top)
+    mirror_gate = pixel.box("li", units[1].gate.left, units[1].gate.bottom, units[11].gate.right, units[11].gate.top)
+
+    # Cascodes above each active unit; the input's cascode closes the diode through MP1
+    cascodes = {}
+    for k in range(1, 12):
+        unit = units[k]
+        cascode = mos(pixel, unit.diff.right - SD, cascode_y, 6, 1, lvt=True)
+        cascodes[k] = cascode
+        pixel.box("met1", unit.drain[0].left, unit.drain[0].bottom, unit.drain[0].right, cascode.source[0].top)
+        if k != 6:
+            via(pixel, 1, (unit.drain[0].left + unit.drain[0].right) / 2, TRACK["OUTMID"])
+            strip = cascode.drain[0]
+            pixel.box("met1", strip.left, strip.bottom, strip.right, TRACK["SUM"] + 0.15)
+            via(pixel, 1, (strip.left + strip.right) / 2, TRACK["SUM"])
+    pixel.box("met2", units[1].drain[0].left - 0.05, TRACK["OUTMID"] - 0.15, units[11].drain[0].right + 0.05,
+              TRACK["OUTMID"] + 0.15)
+    pixel.box("met2", cascodes[1].drain[0].left - 0.05, TRACK["SUM"] - 0.15, cascodes[11].drain[0].right + 0.05,
+              TRACK["SUM"] + 0.15)
+    vcasc = cascodes[1].gate
+    pixel.box("li", vcasc.left, vcasc.bottom, BUS["VCASC"] + 0.2, vcasc.top)
+    stack(pixel, BUS["VCASC"], (vcasc.bottom + vcasc.top) / 2, 0, 2)
+
+    # Input diode: Mcin's drain runs down to the mirror gates and up to MP1
+    input_drain = cascodes[6].drain[0]
+    centre = (input_drain.left + input_drain.right) / 2
+    gate_y = (mirror_gate.bottom + mirror_gate.top) / 2
+    via(pixel, 0, centre, gate_y)
+    pixel.box("met1", input_drain.left, gate_y, input_drain.right, input_drain.top)
+
+    # Amplifier half and MP1 in the shared well, gates and drains facing the mirror
+    well_bottom, amplifier_y = 15.2, 17.0
+    pixel.box("nwell", 32.32, well_bottom, 44.79, 25.39)
+    ring(pixel, 32.5, well_bottom + 0.18, 44.61, 25.21, pmos_body=True, metal=False)
+    mpi = mos(pixel, PAIR_CENTRE - 3.725, amplifier_y, 7.5, 1.5, fingers=4, pmos=True, lvt=True, flip=True,
+              source_bar=True, drain_bar=True)
+    mp1 = mos(pixel, input_drain.left - 0.74, amplifier_y, 6, 0.42, pmos=True, lvt=True, flip=True)
+    pixel.box("met1", input_drain.left, input_drain.top, input_drain.right, mp1.drain[0].top)
+    mnl = mos(pixel, 29.0, amplifier_y, 2, 2)
+
+    # GATE: MPi drains, MP1 gate, MNl drain
+    drain_y = (mpi.drain_bar.bottom + mpi.drain_bar.top) / 2
+    pixel.box("li", 41.62, mp1.gate.bottom, mp1.gate.right, mp1.gate.top)
+    pixel.box("li", 41.62, drain_y - 0.2, 41.95, mp1.gate.top)
+    via(pixel, 0, 41.785, drain_y)
+    pixel.box("met1", mpi.drain_bar.right - 0.1, mpi.drain_bar.bottom, 41.93, mpi.drain_bar.top)
+    via(pixel, 1, (mpi.drain[0].left + mpi.drain[0].right) / 2, TRACK["GATE"])
+    strip = mnl.drain[0]
+    pixel.box("met1", strip.left, TRACK["GATE"] - 0.15, strip.right, strip.top)
+    via(pixel, 1, (strip.left + strip.right) / 2, TRACK["GATE"])
+    pixel.wire("met2", (strip.left + strip.right) / 2, TRACK["GATE"], (mpi.drain[0].left + mpi.drain[0].right) / 2,
+               TRACK["GATE"], 0.3)
+
+    # MNl source to the ring
+    strip = mnl.source[0]
+    pixel.box("met1", strip.left, TRACK["GATE"] - 0.15, strip.right, strip.top)
+    via(pixel, 1, (strip.left + strip.right) / 2, TRACK["GATE"])
+    via(pixel, 1, 0.205, TRACK["GATE"])
+    pixel.wire("met2", 0.205, TRACK["GATE"], (strip.left + strip.right) / 2, TRACK["GATE"], 0.3)
+
+    # DET: MPi gate and MP1 source, out to the left edge
+    gate_y = (mpi.gate.bottom + mpi.gate.top) / 2
+    pixel.box("li", 33.085, mpi.gate.bottom, mpi.gate.left, mpi.gate.top)
+    via(pixel, 0, 33.25, gate_y)
+    pixel.box("met1", 33.1, gate_y - 0.15, 33.4, TRACK["DET"] + 0.15)
+    via(pixel, 1, 33.25, TRACK["DET"])
+    strip = mp1.source[0]
+    pixel.box("met1", strip.left, strip.bottom, strip.right, TRACK["DET"] + 0.15)
+    via(pixel, 1, (strip.left + strip.right) / 2, TRACK["DET"])
+    pixel.wire("met2", 0.2, TRACK["DET"], (strip.left + strip.right) / 2, TRACK["DET"], 0.3)
+
+    # COMS and COMG to their buses
+    bar = mpi.source_bar
+    via(pixel, 1, bar.right - 0.115, TRACK["COMS"])
+    pixel.wire("met2", bar.right - 0.115, TRACK["COMS"], BUS["COMS"], TRACK["COMS"], 0.3)
+    via(pixel, 2, BUS["COMS"], TRACK["COMS"])
+    gate_y = (mnl.gate.bottom + mnl.gate.top) / 2
+    pixel.box("li", mnl.gate.left, mnl.gate.bottom, 32.05, mnl.gate.top)
+    via(pixel, 0, 31.88, gate_y)
+    pixel.box("met1", 31.73, gate_y - 0.15, 32.03, TRACK["COMG"] + 0.15)
+    via(pixel, 1, 31.88, TRACK["COMG"])
+    pixel.wire("met2", 31.88, TRACK["COMG"], BUS["COMG"], TRACK["COMG"], 0.3)
+    via(pixel, 2, BUS["COMG"], TRACK["COMG"])
+
+    # Well tie to VNW
+    via(pixel, 0, 44.405, TRACK["VNW"])
+    via(pixel, 1, 44.405, TRACK["VNW"])
+    pixel.wire("met2", 44.405, TRACK["VNW"], BUS["VNW"], TRACK["VNW"], 0.3)
+    via(pixel, 2, BUS["VNW"], TRACK["VNW"])
+
+    # Steering pair: sources on SUM, gates to the row lines, drains to COL and DUMP
+    for x, row, line in ((48.0, "ROW", "COL"), (51.0, "ROW_B", "DUMP")):
+        switch = mos(pixel, x, amplifier_y, 0.5, 0.15)
+        strip = switch.source[0]
+        pixel.box("met1", strip.left, TRACK["SUM"] - 0.15, strip.right, strip.top)
+        via(pixel, 1, (strip.left + strip.right) / 2, TRACK["SUM"])
+        strip = switch.drain[0]
+        centre = (strip.left + strip.right) / 2
+        pixel.box("met1", strip.left, strip.bottom, strip.right, TRACK[line] + 0.15)
+        via(pixel, 1, centre, TRACK[line])
+        pixel.wire("met2", centre, TRACK[line], BUS[line], TRACK[line], 0.3)
+        via(pixel, 2, BUS[line], TRACK[line])
+        gate_y = (switch.gate.bottom + switch.gate.top) / 2
+        pixel.box("li", x - 0.715, switch.gate.bottom, switch.gate.right, switch.gate.top)
+        via(pixel, 0, x - 0.55, gate_y)
+        pixel.box("met1", x - 0.7, gate_y - 0.15, x - 0.4, TRACK[row] + 0.15)
+        via(pixel, 1, x - 0.55, TRACK[row])
+        pixel.wire("met2", 0.2, TRACK[row], x - 0.55, TRACK[row], 0.3)
+
+    # Ring to the VSS bus on the top edge; the block below joins the bottom edge
+    stack(pixel, BUS["VSS"] + 0.2, PIXEL_HEIGHT - 0.205, 1, 2)
+    return pixel
+
+
+# Column half
+
+HALF_HEIGHT = 24.0
+# Heights of the tail's gate line (VBP) and the pair's (VCOM)
+VBP_Y, VCOM_Y = 10.335, 19.635
+
+
+def draw_column_half(layout):
+    half = Block(layout, "column_half")
+    ring(half, 0, 0, PIXEL_WIDTH, HALF_HEIGHT)
+
+    # Tail and well bias in the VDD well, tied along its bottom
+    half.box("nwell", 1.32, 0.62, 60.2, 10.18)
+    tap(half, 1.5, 0.8, 60.0, 1.21, pmos_body=True)
+    tail = mos(half, 2.0, 2.0, 8, 1, fingers=30, pmos=True, source_bar=True, drain_bar=True)
+    half.box("met1", tail.source_bar.left, 1.0, tail.source_bar.right, tail.source_bar.top)
+    well = mos(half, 43.0, 2.0, 16, 0.5, pmos=True, lvt=True, rotate=True)
+    half.box("met1", well.source[0].left, 1.0, well.source[0].right, well.source[0].top)
+    half.box("li", well.gate.left, well.gate.bottom, 60.0, well.gate.top)
+    via(half, 0, 59.8, 2.54)
+    half.box("met1", 59.655, 2.395, 59.945, 3.05)
+    half.box("met1", well.drain[0].right - 0.2, well.drain[0].bottom, 59.945, well.drain[0].top)
+    via(half, 1, 59.8, 2.9)
+    half.wire("met2", 59.8, 2.9, BUS["VNW"], 2.9, 0.3)
+    via(half, 2, BUS["VNW"], 2.9)
+    via(half, 1, 59.7, 1.0)
+    half.wire("met2", 59.7, 1.0, BUS["VDD"], 1.0, 0.3)
+    via(half, 2, BUS["VDD"], 1.0)
+    gate = tail.gate
+    half.box("li", gate.left, gate.bottom, BUS["VBP"] + 0.2, gate.top)
+    stack(half, BUS["VBP"], (gate.bottom + gate.top) / 2, 0, 2)
+
+    # Reference input in the pair's well, on the axis of the pixels' MPi above and below
+    pair_y = 11.8
+    half.box("nwell", 25.66, pair_y - 0.18, 49.79, pair_y + 7.68)
+    tap(half, 25.84, pair_y, 26.25, pair_y + 7.5, pmos_body=True)
+    tap(half, 49.2, pair_y, 49.61, pair_y + 7.5, pmos_body=True)
+    pair = mos(half, PAIR_CENTRE - 10.885, pair_y, 7.5, 1.5, fingers=12, pmos=True, lvt=True,
+               source_bar=True, drain_bar=True)
+    half.box("met1", pair.source_bar.left, tail.drain_bar.bottom, tail.drain_bar.right, pair.source_bar.top)
+    via(half, 1, pair.source_bar.right - 0.16, 11.45)
+    half.wire("met2", pair.source_bar.right - 0.16, 11.45, BUS["COMS"], 11.45, 0.3)
+    via(half, 2, BUS["COMS"], 11.45)
+    for x in (26.045, 49.405):
+        via(half, 1, x, 15.55)
+    half.wire("met2", 26.045, 15.55, BUS["VNW"], 15.55, 0.3)
+    via(half, 2, BUS["VNW"], 15.55)
+    gate = pair.gate
+    half.box("li", 25.3, gate.bottom, gate.right, gate.top)
+    via(half, 0, 25.45, (gate.bottom + gate.top) / 2)
+    via(half, 1, 25.45, (gate.bottom + gate.top) / 2)
+    half.wire("met2", 0.2, (gate.bottom + gate.top) / 2, 25.45, (gate.bottom + gate.top) / 2, 0.3)
+
+    # Diode load: drains face the pair's drains, gates tied to them
+    load = mos(half, 30.0, 20.9, 2, 2, fingers=3, flip=True, source_bar=True, drain_bar=True)
+    via(half, 0, 31.3, (load.gate.bottom + load.gate.top) / 2)
+    half.box("met1", 31.155, pair.drain_bar.bottom, 31.445, (load.gate.bottom + load.gate.top) / 2)
+    half.box("met1", load.source_bar.left, load.source_bar.bottom, load.source_bar.right, HALF_HEIGHT - 0.35)
+    via(half, 1, pair.drain_bar.right - 0.16, 20.1)
+    half.wire("met2", pair.drain_bar.right - 0.16, 20.1, BUS["COMG"], 20.1, 0.3)
+    via(half, 2, BUS["COMG"], 20.1)
+
+    # Well bias sink
+    sink = mos(half, 60.0, 13.0, 4, 1)
+    strip = sink.source[0]
+    half.box("met1", strip.left, 12.5, strip.right, strip.top)
+    via(half, 1, (strip.left + strip.right) / 2, 12.65)
+    half.wire("met2", (strip.left + strip.right) / 2, 12.65, BUS["VSS"] + 0.2, 12.65, 0.3)
+    via(half, 2, BUS["VSS"] + 0.2, 12.65)
+    via(half, 1, (sink.drain[0].left + sink.drain[0].right) / 2, 15.55)
+    gate = sink.gate
+    half.box("li", gate.left, gate.bottom, BUS["VBN"] + 0.2, gate.top)
+    stack(half, BUS["VBN"], (gate.bottom + gate.top) / 2, 0, 2)
+
+    # Ring to the VSS bus
+    stack(half, BUS["VSS"] + 0.2, HALF_HEIGHT - 0.205, 1, 2)
+    return half
+
+
+# Integrator
+
+INTEGRATOR_HEIGHT = 56.0
+ROW_Y = 38.0
+# The integrator's lines, one met2 track each above the device row
+LINES = ["VBN", "SFOUT", "DUMP", "VISO", "COL", "INT", "GATE", "EXT", "CAP4P", "CAP4P_B", "ISO", "ISO_B", "VRST",
+         "RESET_B"]
+LINE_Y = {name: snap(47.2 + 0.6 * k) for k, name in enumerate(LINES)}
+INTEGRATOR_PORTS = ["SFOUT", "VISO", "ISO", "VRST", "RESET_B", "CAP4P"]
+
+
+def mim(block, x, y, w, l):
+    """cap_mim_m3_1: capm over the met3 plate that the caller draws, its top plate on met4."""
+    block.box("capm", x, y, x + w, y + l)
+    block.box("met4", x + 0.1, y + 0.1, x + w - 0.1, y + l - 0.1)
+    for u in spread(w - 0.6, 0.2, 2.0, 0.0):
+        for v in spread(l - 0.6, 0.2, 2.0, 0.0):
+            block.box("via3", x + 0.3 + u, y + 0.3 + v, x + 0.5 + u, y + 0.5 + v)
+
+
+class Lines:
+    """Horizontal met2 tracks that collect their drops and are drawn last."""
+
+    def __init__(self, block, rows):
+        self.block = block
+        self.rows = rows
+        self.drops = {name: [] for name in rows}
+
+    def strip(self, name, strip):
+        """Runs a met1 strip up to its line."""
+        centre = (strip.left + strip.right) / 2
+        self.block.box("met1", strip.left, strip.bottom, strip.right, self.rows[name] + 0.15)
+        self.drop(name, centre)
+
+    def gate(self, name, device, x):
+        """Takes a gate out on li to x, then up on met1 to its line."""
+        gate = device.gate
+        centre = (gate.bottom + gate.top) / 2
+        self.block.box("li", min(x - 0.165, gate.left), gate.bottom, max(x + 0.165, gate.right), gate.top)
+        via(self.block, 0, x, centre)
+        self.block.box("met1", x - 0.145, centre - 0.145, x + 0.145, self.rows[name] + 0.15)
+        self.drop(name, x)
+
+    def drop(self, name, x):
+        via(self.block, 1, x, self.rows[name])
+        self.drops[name].append(x)
+
+    def reach(self, name, x):
+        self.drops[name].append(x)
+
+    def draw(self):
+        for name, xs in self.drops.items():
+            if xs:
+                self.block.wire("met2", min(xs), self.rows[name], max(xs), self.rows[name], 0.3)
+
+
+def draw_integrator(layout):
+    integrator = Block(layout, "integrator")
+    ring(integrator, 0, 0, PIXEL_WIDTH, INTEGRATOR_HEIGHT)
+    lines = Lines(integrator, LINE_Y)
+
+    # Cint and Cext side by side on one VSS plate, which reaches the VSS bus
+    integrator.box("met3", 1.0, 1.0, 67.0, 34.5)
+    integrator.box("met3", 67.0, 3.0, BUS["VSS"] + 0.5, 6.0)
+    mim(integrator, 2.0, 2.0, 31.5, 31.5)
+    mim(integrator, 34.5, 2.0, 31.5, 31.5)
+    for x, name in ((20.0, "INT"), (50.0, "EXT")):
+        integrator.box("met4", x - 0.25, 33.0, x + 0.25, LINE_Y[name])
+        stack(integrator, x, LINE_Y[name], 2, 3)
+        lines.reach(name, x)
+
+    # Power rails under the row: p tap for VSS, VDD on met2
+    vdd_y, vss_y = 37.0, 36.205
+    tap(integrator, 7.0, 36.0, 49.8, 36.41)
+    via(integrator, 1, 49.5, vss_y)
+    integrator.wire("met2", 49.5, vss_y, BUS["VSS"] + 0.2, vss_y, 0.3)
+    via(integrator, 2, BUS["VSS"] + 0.2, vss_y)
+    integrator.wire("met2", 4.435, vdd_y, BUS["VDD"], vdd_y, 0.3)
+    via(integrator, 2, BUS["VDD"], vdd_y)
+
+    # Follower in its own deep n-well; its p-well is tapped to the source
+    integrator.box("dnwell", 1.0, 36.5, 6.03, 48.03)
+    integrator.box("nwell", 0.6, 36.1, 6.43, 37.53)
+    integrator.box("nwell", 0.6, 47.0, 6.43, 48.43)
+    integrator.box("nwell", 0.6, 37.53, 2.03, 47.0)
+    integrator.box("nwell", 5.0, 37.53, 6.43, 47.0)
+    ring(integrator, 1.11, 36.61, 5.92, 47.92, pmos_body=True, metal=False)
+    via(integrator, 0, 5.715, vdd_y)
+    via(integrator, 1, 5.715, vdd_y)
+    tap(integrator, 2.2, ROW_Y, 2.61, ROW_Y + 8)
+    follower = mos(integrator, 3.0, ROW_Y, 8, 1)
+    integrator.box("met1", 2.26, 45.4, follower.source[0].right, 45.7)
+    lines.strip("SFOUT", follower.source[0])
+    strip = follower.drain[0]
+    integrator.box("met1", strip.left, vdd_y - 0.15, strip.right, strip.top)
+    via(integrator, 1, (strip.left + strip.right) / 2, vdd_y)
+    lines.gate("INT", follower, 3.9)
+
+    # Follower sink and DUMP holder
+    sink = mos(integrator, 8.0, ROW_Y, 4, 1, fingers=4, source_bar=True, drain_bar=True)
+    integrator.box("met1", sink.source_bar.left, vss_y, sink.source_bar.right, sink.source_bar.top)
+    lines.strip("SFOUT", integrator.box("met1", sink.drain[0].left, sink.drain_bar.bottom, sink.drain[0].right,
+                                        sink.drain_bar.top))
+    lines.gate("VBN", sink, 7.6)
+    holder = mos(integrator, 15.0, ROW_Y, 4, 1, fingers=15, lvt=True, source_bar=True, drain_bar=True)
+    for strip in (holder.source[0], holder.source[-1]):
+        integrator.box("met1", strip.left, vdd_y, strip.right, holder.source_bar.top)
+        via(integrator, 1, (strip.left + strip.right) / 2, vdd_y)
+    lines.strip("DUMP", integrator.box("met1", holder.drain[0].left, holder.drain_bar.bottom, holder.drain[0].right,
+                                       holder.drain_bar.top))
+    lines.gate("VISO", holder, 14.6)
+
+    # Single devices: (x, w, l, lvt, gate, source, drain); a source on VSS or VDD runs down to its tap
+    nmos = [(36.5, 4, 1, True, "GATE", "COL", "INT"), (39.5, 2, 0.15, False, "CAP4P", "EXT", "INT"),
+            (41.5, 1, 0.15, True, "ISO", "GATE", "VISO"), (43.5, 0.42, 0.15, False, "ISO_B", "VSS", "GATE"),
+            (45.5, 0.42, 0.15, False, "ISO", "VSS", "ISO_B"), (47.5, 0.42, 0.15, False, "CAP4P", "VSS", "CAP4P_B")]
+    pmos = [(51.0, 8, 0.15, False, "RESET_B", "VRST", "INT"), (53.0, 4, 0.15, False, "CAP4P_B", "EXT", "INT"),
+            (55.0, 0.84, 0.15, False, "CAP4P", "VRST", "EXT"), (57.0, 1, 0.35, True, "ISO_B", "GATE", "VISO"),
+            (59.0, 0.84, 0.15, False, "ISO", "VDD", "ISO_B"), (61.0, 0.84, 0.15, False, "CAP4P", "VDD", "CAP4P_B")]
+    integrator.box("nwell", 50.0, 35.7, 62.5, 46.3)
+    tap(integrator, 50.5, 36.0, 62.0, 36.41, pmos_body=True)
+    integrator.box("met1", 50.64, 36.2, 50.96, vdd_y)
+    via(integrator, 1, 50.8, vdd_y)
+    for is_pmos, devices in ((False, nmos), (True, pmos)):
+        for x, w, l, lvt, gate, source, drain in devices:
+            device = mos(integrator, x, ROW_Y, w, l, pmos=is_pmos, lvt=lvt)
+            lines.gate(gate, device, x - 0.4)
+            lines.strip(drain, device.drain[0])
+            strip = device.source[0]
+            if source in ("VSS", "VDD"):
+                integrator.box("met1", strip.left, vss_y, strip.right, strip.top)
+            else:
+                lines.strip(source, strip)
+
+    # Ports on the left edge, buses on the right
+    for name in INTEGRATOR_PORTS:
+        lines.reach(name, 0.2)
+    for name in ("VBN", "DUMP", "COL"):
+        lines.reach(name, BUS[name])
+        via(integrator, 2, BUS[name], LINE_Y[name])
+    lines.draw()
+
+    # Ring to the VSS bus
+    stack(integrator, BUS["VSS"] + 0.2, INTEGRATOR_HEIGHT - 0.205, 1, 2)
+    return integrator
+
+
+# Column core
+
+def draw_core(layout):
+    core = Block(layout, "column_core")
+    integrator = draw_integrator(layout)
+    pixel = draw_pixel(layout)
+    half = draw_column_half(layout)
+
+    # Integrator at the bottom, then two pixels, the column half and two more pixels
+    pixel_y = [INTEGRATOR_HEIGHT, INTEGRATOR_HEIGHT + PIXEL_HEIGHT]
+    half_y = pixel_y[1] + PIXEL_HEIGHT
+    pixel_y += [half_y + HALF_HEIGHT, half_y + HALF_HEIGHT + PIXEL_HEIGHT]
+    top = pixel_y[3] + PIXEL_HEIGHT
+    core.place(integrator, 0, 0)
+    core.place(half, 0, half_y)
+    for y in pixel_y:
+        core.place(pixel, 0, y)
+
+    # Buses on met3, from their lowest tap to the top edge, where their ports are
+    lowest = {"VSS": 3.0, "VDD": 37.0, "VBN": LINE_Y["VBN"], "DUMP": LINE_Y["DUMP"], "COL": LINE_Y["COL"],
+              "VBP": half_y + VBP_Y, "VCASC": pixel_y[0] + VCASC_Y, "VNW": pixel_y[0] + TRACK["VNW"],
+              "COMS": pixel_y[0] + TRACK["COMS"], "COMG": pixel_y[0] + TRACK["COMG"]}
+    for name, x in BUS.items():
+        width = BUS_WIDTH.get(name, 0.5)
+        core.box("met3", x - width / 2, lowest[name] - 0.25, x + width / 2, top)
+        core.label("met3", name, x, top - 0.3)
+
+    # Row and detector ports on the left edge
+    for k, y in enumerate(pixel_y):
+        for name in ("DET", "ROW", "ROW_B"):
+            core.label("met2", f"{name}{k}", 0.3, y + TRACK[name])
+    core.label("met2", "VCOM", 0.3, half_y + VCOM_Y)
+    for name in INTEGRATOR_PORTS:
+        core.label("met2", name, 0.3, LINE_Y[name])
+    return core
+
+
+def main():
+    out = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build/gds/column_core.gds")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    draw_core(layout)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out))
+
+
+if __name__ == "__main__":
+    main()
