@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl pytest signoff test frame wrong-start clean
+.PHONY: all rtl layout layout-picture pytest signoff test frame wrong-start clean
 
 all: rtl
 
@@ -14,24 +14,37 @@ build/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
-# The drawn column core, always redrawn from its script
+# The drawn column core, always redrawn from its script, and its picture for the docs
 layout:
 	$${PYTHON_EXE:-python3} tools/draw_core.py build/gds/column_core.gds
+
+layout-picture: layout
+	$${PYTHON_EXE:-python3} tools/plot_layout.py build/gds/column_core.gds doc/core_layout.png
 
 pytest:
 	python3 -m pytest -q tests
 
-# Every configuration, whole; the open items are printed after the verdicts
+# Every configuration, whole and side by side; the readout takes most cores, since its frames are the longest
+# runs. The logs are printed after the verdicts are in, then the open items.
+CORES_readout ?= 6
+CORES ?= 2
+
 signoff: rtl layout
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	@mkdir -p build; pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); cores=$(CORES); [ $$name = readout ] && cores=$(CORES_readout); \
+	  $(SIGNOFF) run $$config -j $$cores > build/$$name.signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; echo; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 test: rtl pytest signoff
 
-# The sixteen-pixel frame at typical, and a plot of its output
-frame: rtl
-	$(SIGNOFF) sim signoff/readout.toml frame --corner tt
-	python3 tools/plot_frame.py build/signoff/readout.sim.frame/spec/frame/tt/frame_wave.txt doc/frame.png
+# The sixteen-pixel frame at typical, on the extracted core, and a plot of its output
+frame: rtl layout
+	$(SIGNOFF) sim signoff/readout.toml frame --corner tt --at cap4p=0 --out build/frame
+	python3 tools/plot_frame.py build/frame/spec/frame/tt_cap4p_0.0/frame_wave.txt doc/frame.png
 
 clean:
 	rm -rf build

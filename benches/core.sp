@@ -10,7 +10,7 @@ Core: the drawn core's four pixels at 5, 50, 20 and 35 nA through the schematic 
 .include ../circuits/bias.spice
 .include fixtures.spice
 
-.param vdd=1.8 vcom=0.85 cap4p=0 vrst=1.4 vclamp=0.62
+.param vdd=1.8 vcom=0.85 cap4p=0 vrst=1.4 vclamp=0.72
 * Reset state until t0, then the lead-in row (pixel 15) and rows 0 to 3
 .param t0=1u row=2.5u
 

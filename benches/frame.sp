@@ -11,7 +11,7 @@ Frame: the whole column and its sequencer read sixteen detectors at the row timi
 .include fixtures.spice
 .include sequencer.spice
 
-.param vdd=1.8 vcom=0.85 cap4p=0 vrst=1.4 vclamp=0.62
+.param vdd=1.8 vcom=0.85 cap4p=0 vrst=1.4 vclamp=0.72
 * The reset is released between clock edges, so row 0 opens on the edge at 1.025 us.
 .param release=1.0125u
 

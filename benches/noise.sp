@@ -8,9 +8,9 @@ Noise: input-referred noise of the pixel path and the readout chain at 50 nA, an
 .include ../circuits/bias.spice
 .include fixtures.spice
 
-.param vdd=1.8 vcom=0.85 vrst=1.4 vclamp=0.62
-* Mid-swing levels of INT and CL for the operating point
-.param vint=1.15 vcol=0.45
+.param vdd=1.8 vcom=0.85 vrst=1.4 vclamp=0.72
+* Mid-swing level of INT for the operating point
+.param vint=1.15
 
 * Supplies and pins
 Vdd VDD 0 {vdd}
@@ -27,7 +27,6 @@ Vint int_level 0 {vint}
 * Input of the noise runs only; every figure is referred by the post-processing, not by ngspice
 Vnoise noise_reference 0 dc 0 ac 1
 Rnoise noise_reference 0 1k noisy=0
-Vcol col_level 0 {vcol}
 
 * Static gate levels through the kit drivers
 Vhigh high 0 {vdd}
@@ -55,31 +54,48 @@ Cw_comg COMG 0 100f
 Cw_vnw VNW 0 100f
 
 * Readout chain while the sampler is on: row closed, INT frozen, clamp open
+* Every row is on the dump, so COL_S floats on the select switches' and Miso's leakage as it does in the
+* column. The pixel just read carries 50 nA, the others the frame's mean of 27.5 nA.
 Ibias_s VDD IBIAS_S 1u
 Xbias_s IBIAS_S VBN_S VBP_S VCASC_S VISO_S VDD 0 bias
-Rcol_s col_level COL_S 1g noisy=0
-Idump_s DUMP_S 0 4.1u
+Xhalf_s VCOM COMS_S COMG_S VNW_S VBP_S VBN_S VDD 0 column_half
+Xdet_s DET_S DETCOM detector idet=50n
+Xpixel_s DET_S OFF ON COL_S DUMP_S COMS_S COMG_S VNW_S VCASC_S VDD 0 pixel
+Xrest_s COL_S DUMP_S COMS_S COMG_S VNW_S VCASC_S DETCOM VDD 0 unselected_pixels idet=27.5n
 Xint_s COL_S DUMP_S SFOUT_S VISO_S OFF VRST ON OFF VBN_S VDD 0 integrator
 Lint_s xint_s.int int_level 1e12
 Iprobe_s 0 xint_s.int dc 0 ac 1
-Xcds_s SFOUT_S PFOUT_S VCLAMP OFF VBP_S VDD 0 cds
-Lcl_s xcds_s.cl vclamp_source 1e12
+Xcds_s SFOUT_S PFOUT_S VCLAMP OFF VBP_S VBN_S VDD 0 cds
+Lcl_s xcds_s.cl xcds_s.vcl 1e12
 Xbuf_s PFOUT_S OUT_S OFF VBN_S VDD 0 outbuf
 Xsampler_s OUT_S ON HOLD_S 0 sampler
+Cw_col_s COL_S 0 105f
+Cw_dump_s DUMP_S 0 105f
+Cw_coms_s COMS_S 0 100f
+Cw_comg_s COMG_S 0 100f
+Cw_vnw_s VNW_S 0 100f
 Cw_sfout_s SFOUT_S 0 10f
 Cw_pfout_s PFOUT_S 0 10f
 Cw_out_s OUT_S 0 40f
 
-* Readout chain while the clamp is on: its switch and the first follower's noise stay on the clamp capacitor
+* Readout chain while the clamp is on: its switch, the clamp level and the first follower's noise stay on
+* the clamp capacitor
 Ibias_c VDD IBIAS_C 1u
 Xbias_c IBIAS_C VBN_C VBP_C VCASC_C VISO_C VDD 0 bias
-Rcol_c col_level COL_C 1g noisy=0
-Idump_c DUMP_C 0 4.1u
+Xhalf_c VCOM COMS_C COMG_C VNW_C VBP_C VBN_C VDD 0 column_half
+Xdet_c DET_C DETCOM detector idet=50n
+Xpixel_c DET_C OFF ON COL_C DUMP_C COMS_C COMG_C VNW_C VCASC_C VDD 0 pixel
+Xrest_c COL_C DUMP_C COMS_C COMG_C VNW_C VCASC_C DETCOM VDD 0 unselected_pixels idet=27.5n
 Xint_c COL_C DUMP_C SFOUT_C VISO_C OFF VRST ON OFF VBN_C VDD 0 integrator
 Lint_c xint_c.int int_level 1e12
-Xcds_c SFOUT_C PFOUT_C VCLAMP ON VBP_C VDD 0 cds
+Xcds_c SFOUT_C PFOUT_C VCLAMP ON VBP_C VBN_C VDD 0 cds
 Xbuf_c PFOUT_C OUT_C OFF VBN_C VDD 0 outbuf
 Xsampler_c OUT_C OFF HOLD_C 0 sampler
+Cw_col_c COL_C 0 105f
+Cw_dump_c DUMP_C 0 105f
+Cw_coms_c COMS_C 0 100f
+Cw_comg_c COMG_C 0 100f
+Cw_vnw_c VNW_C 0 100f
 Cw_sfout_c SFOUT_C 0 10f
 Cw_pfout_c PFOUT_C 0 10f
 Cw_out_c OUT_C 0 40f

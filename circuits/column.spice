@@ -20,7 +20,8 @@ Xpixel13 DET13 ROW13 ROW_B13 COL DUMP COMS COMG VNW VCASC VDD VSS pixel
 Xpixel14 DET14 ROW14 ROW_B14 COL DUMP COMS COMG VNW VCASC VDD VSS pixel
 Xpixel15 DET15 ROW15 ROW_B15 COL DUMP COMS COMG VNW VCASC VDD VSS pixel
 
-Xcds SFOUT PFOUT VCLAMP CLAMP VBP VDD VSS cds
+* VCLAMP sets OUT's dark level through the follower replicas of the clamp stage
+Xcds SFOUT PFOUT VCLAMP CLAMP VBP VBN VDD VSS cds
 Xoutbuf PFOUT OUT DISCH VBN VDD VSS outbuf
 Xbias IBIAS VBN VBP VCASC VISO VDD VSS bias
 

@@ -1,10 +1,11 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut of the column was built, with its cause and the fix. Every
-figure comes from a schematic simulation made while designing: `signoff sim` of the block's own bench (settle,
-loop, bias, mirror, noise, frame) or a plain ngspice deck of the block at the kit's corner, at tt unless the
-entry names another corner. None is from an extracted layout or the model.
+Each entry is a failure met while the column was built, with its cause and the fix. Every figure comes from a
+simulation made while designing: `signoff sim` of the block's own bench (settle, loop, bias, mirror, noise,
+frame, core) or a plain ngspice deck of the block at the kit's corner, at tt unless the entry names another
+corner. The figures are from the schematic, except under Drawn core, where each entry says which figures come
+from the extracted layout. None is from the model.
 
 Readout chain
 -------------
@@ -25,9 +26,34 @@ Slow 4 pF reset
 
 Dark level above the sampler switch's reach at ss_cold
    With VCLAMP at 0.7 V the dark level at OUT was 0.85 V at ss_cold, where the sampler's NMOS switch, its gate at
-   1.62 V, no longer settles, and the settle bench read 36 mV. VCLAMP is now 0.62 V (0.47 mV at ss_cold). The
-   level shift from CL to OUT moves by 0.22 V between ss_cold and ff_hot, so at ff_hot a full-scale OUT comes
-   within 31 mV of VSS; this stays open for the corners.
+   1.62 V, no longer settles, and the settle bench read 36 mV. VCLAMP was then lowered to 0.62 V (0.47 mV at
+   ss_cold), which left a full-scale OUT within 31 mV of VSS at ff_hot (next entry).
+
+Dark level moving with the corners
+   With the clamp switch on a fixed VCLAMP of 0.62 V, the dark level at OUT was 0.636 V at tt, 0.75 V at ss_cold
+   and 0.53 V at ff_hot, because the PMOS follower's source-gate drop moves 0.37 V from ss_cold to ff_hot and the
+   output follower's gate-source drop only 0.15 V. At ff_hot a 50 nA reading came within 25 mV of VSS and the
+   frame's INL was 3.98%. No pair of kit devices tracks closely enough for the two drops to cancel, so the clamp
+   switch now takes VCL from a diode replica of each follower at its own current density and body connection
+   (VCL = VCLAMP + VGS of the output follower - VSG of the PMOS follower). VCLAMP then sets the dark level
+   itself, held at 0.72 V, and the dark level reads 0.718 to 0.721 V at tt, ss_cold and ff_hot.
+
+Clamp level with memory
+   VCL's source impedance is about 110 kOhm, and every clamp exchanges the previous row's charge on the clamp
+   capacitor through it. With 1 pF on VCL, 0.45 mV of the previous row was left at the next clamp release; with
+   4 pF it is 0.05 mV.
+
+Discharge fighting the output follower
+   With DISCH high, the output follower sourced more current than the discharge device could sink, so OUT and
+   the sampler stopped 0.15 to 0.5 V above VSS and the sampler's step from its discharged level was only 0.12 V
+   (50 nA row) and 0.43 V (5 nA row). The settle bench voided its figure, as it must for a step under 0.5 V. A
+   PMOS switch on DISCH now cuts the follower's drain from VDD while the output is discharged, and the 5 nA
+   row's step is 0.62 to 0.64 V.
+
+Replica sink noise
+   The replica's 1 uA sink adds flicker noise on VCL, which the clamp samples: the chain's share of the noise
+   rose from 462 to 520 electrons and the total from 992 to 1020. A longer sink at the same W/L was tried and
+   dropped, because its current rose 1.7 to 2 times and moved the dark level to 0.62 V and below.
 
 Sampler fixture called kit devices from M and C lines
    The kit's MOS and MIM devices are subcircuits, and ngspice stopped with "could not find a valid modelname".
@@ -123,8 +149,34 @@ Start window narrower than the amplifier's own offset
    70 mV of VCOM and have moved less than 0.5 mV in the 0.5 us before the first integration. A run started with
    uic is still voided, by its drift.
 
+Instance names in the settle bench's lanes
+   In the settle bench, $lane.det$k read the variable "lane.det", so every start measure failed and the bench
+   printed no figure. The name is now written {$lane}.
+
 Frame figures lost when the start check voids a run
    When the start check fails, the frame deck prints no reading, and the first frame post-processing stopped
    with an error, which signoff counts as a broken bench rather than a missing figure. It now says that there is
    no reading and prints no figure, so the row reads as not measured; a partial or garbled set of readings still
    stops it with an error.
+
+Drawn core
+----------
+
+Implant and ring spacing in the first pixel
+   KLayout's deck found nsdm.1 (the mirror units' n-implants 0.17 um apart against 0.38 um), and li.3 and m1.2
+   where the ring's side strips stopped short of its top and bottom strips. One implant now covers the whole
+   mirror row, and the side strips run into the top and bottom strips.
+
+Rings of neighbouring blocks
+   Where blocks meet, their rings' li and met1 were 0.08 and 0.12 um apart, and two blocks' VSS vias 0.04 um apart
+   on met2. The rings now reach the block edge and merge with the next block's, and each block drops to VSS only
+   on its top edge.
+
+Row line beside the detector line
+   The first drawing ran each pixel's DET and ROW lines side by side on met2 for 31 um, 1.4 um apart, which the
+   extraction gave as 1.16 fF. Every rising row edge put about 2 fC on DET, which the loop drew through MP1 and
+   the mirror copied tenfold onto the integrator. The four drawn pixels then read 7.6 mV low at 50 nA and 4.9 mV
+   low at 5 nA against schematic pixels in the same column at ff_hot (extracted core), and the frame's INL was
+   1.18 to 1.24% at tt, ss_cold and ff_hot. Runs with the extraction's capacitors removed by group showed that
+   only the detector and amplifier output nodes mattered. A VSS line on met2 now shields DET from the row lines,
+   the coupling is 0.04 fF, and the 50 nA difference is 0.17 mV.

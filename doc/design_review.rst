@@ -90,6 +90,8 @@ shortest run that could show it, all on the schematic:
 - 11 and 12: loop and bias bench runs of the earlier pixel and column half sizes, made while designing.
 - 13: `signoff sim` of the spread bench at tt with VCOM at 0.7, 0.85 and 1.0 V, and the sign-off run of
   commit b14d515 for the voided runs and the 50 mirror samples.
+- 14 to 20: a second review of the plan after the first circuit, checked with `signoff sim` of the frame,
+  settle and noise benches at the three corners (the frame and settle benches on the extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -136,3 +138,51 @@ shortest run that could show it, all on the schematic:
        integration, the start error and drift are printed in every run, and a lead-in row runs before the first
        row read. A bias bench started with uic still prints no figure (Runs outside CI, Start from a wrong state).
      - every transient bench; rows bias_stability and mirror_spread now measured
+   * - 14
+     - With VCLAMP fixed at 0.62 V, OUT's dark level is near 0.75 V at ss_cold and 0.51 V at ff_hot. At ff_hot,
+       cap low, a 50 nA reading came within 25 mV of VSS and the frame's INL was 3.98%. Raising VCLAMP for ff_hot
+       takes the dark level beyond what the sampler's NMOS switch settles at ss_cold.
+     - blocks
+     - The clamp switch takes its level from a diode replica of each follower, so that VCLAMP sets the dark
+       level itself (0.72 V). The dark level is 0.718 to 0.721 V at the three corners, and OUT at 50 nA is
+       0.212 V at ff_hot.
+     - rows inl and settling at every corner; the crossings
+   * - 15
+     - Ideal current sources stand in for the pixels in the settle bench (column and dump currents) and in
+       the noise bench's chain runs, so neither sees a real pixel's switching or noise.
+     - breaks settling and noise measurements
+     - The settle bench reads the drawn core's pixels at 5 and 50 nA in alternate rows in three full columns.
+       The noise bench's chain runs carry a column half, the pixel just read and fifteen unselected pixels.
+     - rows settling and noise
+   * - 16
+     - column_core.spice carries its wire loads as ideal capacitors, which fail LVS once the core is drawn.
+     - blocks core LVS
+     - The capacitors went with the drawing; the extraction has the wires.
+     - core configuration, lvs
+   * - 17
+     - A core bench with four pixels feeds five branches from a tail sized for seventeen, which lifts COMS, and
+       leaves the DUMP holder three pixels.
+     - breaks core_inl
+     - The core bench carries the other twelve pixels as schematic instances with their detectors.
+     - row core_inl
+   * - 18
+     - A circuit fault planted in a drawn block's schematic moves no extracted figure, because the frame, settle
+       and core benches simulate the layout's devices.
+     - breaks the fault check
+     - The circuit fault widens MP1 in the pixel as the one-pixel loop bench uses it (caught by loop_stability);
+       the layout fault sits in the layout script (the follower's well tap on VSS, caught by LVS).
+     - the readout and core configurations' faults
+   * - 19
+     - Rows of 5 and 50 nA move the sampler by only 0.38 V at ss_cold, and the settle comparison passes a level
+       that is steady but clipped.
+     - breaks settling
+     - The settle bench prints the sampler's step from its discharged level for each row and prints no figure
+       when the larger step is under 0.5 V. The output follower's drain is cut from VDD during discharge, so the
+       5 nA row steps 0.62 to 0.64 V.
+     - settle bench
+   * - 20
+     - With a fault rerunning the frame at three corners and the configurations run in turn, CI takes about 34
+       minutes against the 30-minute aim.
+     - endangers CI
+     - No fault reruns the frame, and the two configurations run side by side.
+     - the CI run's time

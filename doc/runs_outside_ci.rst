@@ -79,6 +79,56 @@ Commands: `signoff sim benches/crossings.toml bias --corner ff_low_supply,ss_pas
 No pixel figure leaves its limit at a crossing. The pixel and column half hold no resistor or capacitor of the
 kit, so ss_passives_low gives the same bias and loop figures as ss_cold.
 
+Integration stage, readout chain and drawn core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Commands: `signoff sim benches/crossings.toml settle --corner ff_low_supply,ss_passives_low,ff_passives_high`
+and `signoff sim benches/core_crossings.toml core` at the same corners. benches/core_crossings.toml adds the
+same three corners to the core configuration. Both benches simulate the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ff_low_supply
+     - ss_passives_low
+     - ff_passives_high
+   * - settle.error_mv
+     - at most 2 mV
+     - 0.108
+     - 0.001
+     - 0.039
+   * - sampler step of the 5 nA row
+     - at least 0.5 V
+     - 0.625 V
+     - 0.644 V
+     - 0.628 V
+   * - core.inl_pct
+     - at most 1%
+     - 0.238
+     - 0.224
+     - 0.257
+
+The 4 pF setting
+~~~~~~~~~~~~~~~~
+
+Command: `signoff sim signoff/readout.toml frame --corner ss_cold,ff_hot --at cap4p=1`, on the extracted core.
+Full scale halves with the second capacitor, as it should, and the frame stays linear.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ff_hot
+   * - frame.full_scale_v (the stretch row four_pf asks at least 0.15 V at tt)
+     - 0.202 V
+     - 0.253 V
+   * - frame.inl_pct
+     - 0.62%
+     - 0.36%
+
 Start from a wrong state
 ------------------------
 

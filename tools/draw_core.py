@@ -177,28 +177,25 @@ def tap(block, x1, y1, x2, y2, pmos_body=False, metal=True, reach=0.0):
     horizontal = x2 - x1 >= y2 - y1
     span = (x2 - x1) if horizontal else (y2 - y1)
     across = (y1 + y2) / 2 if horizontal else (x1 + x2) / 2
-    cuts = spread(span - 0.4, 0.17, 0.34, 0.0)
-    for cut in cuts:
-        start = (x1 if horizontal else y1) + 0.2 + cut
+
+    def along(layer, low, high, half):
+        """A box from low to high along the strip, half wide either side of its axis."""
         if horizontal:
-            block.box("licon", start, across - 0.085, start + 0.17, across + 0.085)
+            block.box(layer, low, across - half, high, across + half)
         else:
-            block.box("licon", across - 0.085, start, across + 0.085, start + 0.17)
-    if horizontal:
-        block.box("li", x1 + 0.04 - reach, across - 0.165, x2 - 0.04 + reach, across + 0.165)
-    else:
-        block.box("li", across - 0.165, y1 + 0.04 - reach, across + 0.165, y2 - 0.04 + reach)
-    if metal:
-        for cut in spread(span - 0.4, 0.17, 0.36, 0.0):
+            block.box(layer, across - half, low, across + half, high)
+
+    def cuts(layer, pitch):
+        for cut in spread(span - 0.4, 0.17, pitch, 0.0):
             start = (x1 if horizontal else y1) + 0.2 + cut
-            if horizontal:
-                block.box("mcon", start, across - 0.085, start + 0.17, across + 0.085)
-            else:
-                block.box("mcon", across - 0.085, start, across + 0.085, start + 0.17)
-        if horizontal:
-            block.box("met1", x1 + 0.06 - reach, across - 0.145, x2 - 0.06 + reach, across + 0.145)
-        else:
-            block.box("met1", across - 0.145, y1 + 0.06 - reach, across + 0.145, y2 - 0.06 + reach)
+            along(layer, start, start + 0.17, 0.085)
+
+    origin, end = (x1, x2) if horizontal else (y1, y2)
+    cuts("licon", 0.34)
+    along("li", origin + 0.04 - reach, end - 0.04 + reach, 0.165)
+    if metal:
+        cuts("mcon", 0.36)
+        along("met1", origin + 0.06 - reach, end - 0.06 + reach, 0.145)
 
 
 def ring(block, x1, y1, x2, y2, pmos_body=False, metal=True, width=0.41):
@@ -316,6 +313,12 @@ def draw_pixel(layout):
     pixel.box("met1", strip.left, strip.bottom, strip.right, TRACK["DET"] + 0.15)
     via(pixel, 1, (strip.left + strip.right) / 2, TRACK["DET"])
     pixel.wire("met2", 0.2, TRACK["DET"], (strip.left + strip.right) / 2, TRACK["DET"], 0.3)
+
+    # VSS shield between DET and the row lines, up to where COMG's line takes its track
+    # A row edge coupled onto DET is drawn through MP1 and mirrored tenfold onto the integrator. Unshielded,
+    # the 1.2 fF between DET and ROW moved a 50 nA reading by 1.5% of full scale.
+    via(pixel, 1, 0.205, TRACK["COMG"])
+    pixel.wire("met2", 0.205, TRACK["COMG"], 31.3, TRACK["COMG"], 0.3)
 
     # COMS and COMG to their buses
     bar = mpi.source_bar

@@ -17,7 +17,7 @@ def main(wave, picture):
     axis.plot(time, data[:, 3], linewidth=0.9, label="sampler")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("voltage (V)")
-    axis.set_title("Sixteen-pixel frame at typical (schematic)")
+    axis.set_title("Sixteen-pixel frame at typical (extracted core)")
     axis.legend(loc="upper right", fontsize=8)
     axis.grid(alpha=0.3)
     figure.tight_layout()

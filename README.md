@@ -24,32 +24,7 @@ Infrared Focal Plane Array" (section II), scaled to a 1.8 V process, with true C
 
 ## Results
 
-Figures from `signoff run signoff/readout.toml` (the CI run of commit 3b2b2b3, 2026-12-20; the earlier run of b14d515 gave the same figures), every one on the
-schematic with estimated wire loads; nothing is drawn yet. The verdict of that run is SIGNOFF OPEN: every row
-that failed is on the open list in signoff/pending.
-
-| Specification row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| Detector bias change, 5 to 50 nA (bias_stability) | at most 3 mV | 1.87 mV at ff_hot, VCOM 0.7 V | 3 of 6 runs measured | open: the start check voids tt and ss_cold at 0.7 V and ff_hot at 1.0 V |
-| Pixel bias offset, mean and 3 sigma (bias_spread) | within 40 mV | -6.3 to 10.4 mV | tt, 50 samples | met |
-| SBDI loop phase margin, 5 and 50 nA (loop_stability) | at least 45 deg | 49.6 deg | ss_cold, VCOM 1.0 V | met at every corner |
-| Common-mode loop margin, sixteen pixels (loop_common_mode, own row) | at least 45 deg | 49.1 deg | ss_cold, VCOM 1.0 V | met at every corner |
-| Mirror gain sigma over mean (mirror_spread) | at most 5% | none | tt, 50 samples | open: the start check voids every sample |
-| Frame full scale at typical (function_typical) | at least 0.3 V | 0.472 V | tt | met |
-| Frame full scale (function) | at least 0.3 V | 0.472 V at tt | ss_cold and ff_hot void | open |
-| Integral nonlinearity (inl) | at most 1% | 0.125% at tt | ss_cold and ff_hot void | open |
-| Column power at 400 kHz rows (power) | at most 120 uW | 91.0 uW | tt | met |
-| 4 pF setting full scale (four_pf, stretch) | at least 0.15 V | 0.237 V | tt | met |
-| Output settling, 400 ns (settling) | at most 2 mV | 0.54 mV | ss_cold | met at every corner |
-| Input-referred noise, estimate from .noise (noise) | at most 1500 e- | 992 e- | tt | met |
-| Model against transistors (model_agreement) | at most 1% | none | | open: no model yet |
-| Dynamic range (dynamic_range, stretch) | at least 60 dB | none | | no model yet |
-| Sequencer testbench, coverage, reset, slack, routing | | none | | open: not built yet |
-
-The sequencer and its kit drivers drew 0.08 uW in the same frame run at tt, reported beside the column figure.
-The frame at tt is plotted in doc/frame.png (from `make frame`, schematic).
-
-![Frame at typical](doc/frame.png)
+RESULTS_PLACEHOLDER
 
 ## Use
 
@@ -59,21 +34,30 @@ failed is on the open list in signoff/pending, which `make test` prints.
 
 | Command | What it does |
 |---|---|
-| `make test` | builds the sequencer for ngspice, runs the Python tests, runs `signoff run` on each configuration in signoff/ and prints signoff/pending |
-| `make frame` | runs the sixteen-pixel frame at typical and plots its output to doc/frame.png |
+| `make test` | builds the sequencer for ngspice and the core's layout, runs the Python tests, runs `signoff run` on each configuration in signoff/ side by side, and prints signoff/pending |
+| `make layout` | draws the column core into build/gds/column_core.gds (`make layout-picture` also renders doc/core_layout.png) |
+| `make frame` | runs the sixteen-pixel frame at typical on the extracted core and plots its output to doc/frame.png |
+| `make wrong-start` | runs the bias bench from a wrong start (uic), whose start check must print no figure |
 
-The tools used are ngspice 45 with Icarus Verilog 13 (co-simulation through d_cosim), the SKY130 kit under
-$PDK_ROOT, and Python 3 with numpy, scipy, pytest and matplotlib (requirements.txt). `.ci/run` installs what it
-can and runs `make test` with an empty home.
+The tools used are ngspice 45 with Icarus Verilog 13 (co-simulation through d_cosim), Magic, Netgen and
+KLayout for the drawn core, the SKY130 kit under $PDK_ROOT, and Python 3 with numpy, scipy, pytest, matplotlib
+and the klayout module (requirements.txt). `.ci/run` installs what it can and runs `make test` with an empty
+home.
+
+CI runs two configurations. signoff/readout.toml (kind models) judges the whole column on transistors
+against the specification's rows, with the drawn core simulated from its extraction in the frame, settle and
+core benches. signoff/core.toml (kind analog) holds the drawn core itself to DRC, LVS and its linearity row.
+benches/crossings.toml and benches/core_crossings.toml add the crossing corners for runs outside CI.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one hand-written SPICE subcircuit a block, and the levels column_core and column with their wire loads |
+| circuits/ | one hand-written SPICE subcircuit a block, and the levels column_core (as drawn) and column with its wire loads |
 | rtl/ | the sequencer |
 | benches/ | ngspice decks, the detector, sampler and driver fixtures, and the sequencer's co-simulation fixture |
 | readout/ | measurement code that the benches call (linearity fit, noise weighting) |
-| signoff/ | the configuration, the specification's limits (an unchanged copy) and the open items |
-| doc/ | the design review, the design failures met, plots |
-| tests/ | tests of the measurement code |
+| tools/ | the core's layout script, its picture, and the frame plot |
+| signoff/ | the configurations, the specification's limits (unchanged copies) and the open items |
+| doc/ | the design review, the design failures met, the runs made outside CI, plots |
+| tests/ | tests of the measurement code, and the planted faults (tests/faults/) |
