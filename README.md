@@ -24,7 +24,42 @@ Infrared Focal Plane Array" (section II), scaled to a 1.8 V process, with true C
 
 ## Results
 
-RESULTS_PLACEHOLDER
+Figures from `.ci/run` on a fresh clone of commit 0ea3a12 (2026-12-20, 15 min 4 s on 8 cores), which ran
+`signoff run` on both configurations. The one-pixel benches (bias, spread, mirror, loop) and the noise bench
+simulate the schematic. The frame, settle and core benches simulate the drawn core's Magic extraction, with the
+other twelve pixels, the CDS stage, the output buffer and the bias block as schematics. signoff's own table
+calls those runs schematic, because part of each netlist is. The verdicts were SIGNOFF OPEN for the readout
+configuration, with only the items of signoff/pending failing, and SIGNOFF PASS for the core configuration.
+
+| Specification row | Limit | Worst figure | Where | Netlist |
+|---|---|---|---|---|
+| Detector bias change, 5 to 50 nA (bias_stability) | at most 3 mV | 2.19 mV | ss_cold, VCOM 0.7 V | schematic |
+| Pixel bias offset, mean and 3 sigma (bias_spread) | within 40 mV | -6.3 to 10.4 mV | tt, 50 samples | schematic |
+| SBDI loop phase margin, 5 and 50 nA (loop_stability) | at least 45 deg | 49.6 deg | ss_cold, VCOM 1.0 V | schematic |
+| Common-mode loop margin, sixteen pixels (loop_common_mode, own row) | at least 45 deg | 49.1 deg | ss_cold, VCOM 1.0 V | schematic |
+| Mirror gain sigma over mean (mirror_spread) | at most 5% | 1.55% | tt, 50 samples | schematic |
+| Frame full scale at typical (function_typical) | at least 0.3 V | 0.449 V | tt | extracted core |
+| Frame full scale (function) | at least 0.3 V | 0.403 V | ss_cold | extracted core |
+| Integral nonlinearity (inl) | at most 1% | 0.37% | ss_cold | extracted core |
+| Column power at 400 kHz rows (power) | at most 120 uW | 94.5 uW | tt | extracted core |
+| 4 pF setting full scale (four_pf, stretch) | at least 0.15 V | 0.226 V | tt | extracted core |
+| Output settling, 400 ns (settling) | at most 2 mV | 0.041 mV | ss_cold | extracted core |
+| Input-referred noise, estimate from .noise (noise) | at most 1500 e- | 1020 e- | tt | schematic |
+| Drawn core's nonlinearity (core_inl) | at most 1% | 0.26% | ss_cold | extracted core |
+| Model against transistors (model_agreement) | at most 1% | none | | open: no model yet |
+| Dynamic range (dynamic_range, stretch) | at least 60 dB | none | | no model yet |
+| Sequencer testbench, coverage, reset, slack, routing | | none | | open: not built yet |
+
+The drawn core (column half, four pixels, integrator) measures 80 by 200 um (column_core.area_um2 = 16070) and
+has no DRC error in KLayout's deck or Magic's full rules, and its extraction matches the schematic in LVS (same
+run). In the frame, the sampler's step from its discharged level was 0.63 to 0.64 V for a 5 nA row, and the
+sequencer and its kit drivers drew 0.13 uW, reported beside the column figure. The crossing corners, the 4 pF
+setting away from tt and a start from a wrong state were run outside CI, as the document Runs outside CI
+records. None of them missed a limit.
+
+![Frame at typical](doc/frame.png)
+
+![Drawn core](doc/core_layout.png)
 
 ## Use
 
