@@ -36,7 +36,8 @@ Dark level moving with the corners
    frame's INL was 3.98%. No pair of kit devices tracks closely enough for the two drops to cancel, so the clamp
    switch now takes VCL from a diode replica of each follower at its own current density and body connection
    (VCL = VCLAMP + VGS of the output follower - VSG of the PMOS follower). VCLAMP then sets the dark level
-   itself, held at 0.72 V, and the dark level reads 0.718 to 0.721 V at tt, ss_cold and ff_hot.
+   itself, held at 0.72 V. The frame's fitted dark level is 0.717 to 0.721 V at tt, ss_cold and ff_hot in the
+   CI run of commit 0ea3a12, on the extracted core.
 
 Clamp level with memory
    VCL's source impedance is about 110 kOhm, and every clamp exchanges the previous row's charge on the clamp
@@ -178,5 +179,7 @@ Row line beside the detector line
    the mirror copied tenfold onto the integrator. The four drawn pixels then read 7.6 mV low at 50 nA and 4.9 mV
    low at 5 nA against schematic pixels in the same column at ff_hot (extracted core), and the frame's INL was
    1.18 to 1.24% at tt, ss_cold and ff_hot. Runs with the extraction's capacitors removed by group showed that
-   only the detector and amplifier output nodes mattered. A VSS line on met2 now shields DET from the row lines,
-   the coupling is 0.04 fF, and the 50 nA difference is 0.17 mV.
+   the detector and amplifier output nodes carried the 50 nA error. A VSS line on met2 now shields DET from the
+   row lines, the coupling is 0.04 fF, and the 50 nA difference is 0.17 mV. The 5 nA pixel still reads 2.5 mV
+   under the schematic one in that comparison, which stays on the open list, and the frame's INL is 0.23 to
+   0.37% in the CI run of commit 0ea3a12.

@@ -144,8 +144,8 @@ shortest run that could show it, all on the schematic:
        takes the dark level beyond what the sampler's NMOS switch settles at ss_cold.
      - blocks
      - The clamp switch takes its level from a diode replica of each follower, so that VCLAMP sets the dark
-       level itself (0.72 V). The dark level is 0.718 to 0.721 V at the three corners, and OUT at 50 nA is
-       0.212 V at ff_hot.
+       level itself (0.72 V). In the CI run of commit 0ea3a12 (extracted core) the frame's fitted dark level
+       is 0.717 to 0.721 V at the three corners, and OUT at 50 nA is 0.215 V at ff_hot.
      - rows inl and settling at every corner; the crossings
    * - 15
      - Ideal current sources stand in for the pixels in the settle bench (column and dump currents) and in
@@ -178,11 +178,12 @@ shortest run that could show it, all on the schematic:
      - breaks settling
      - The settle bench prints the sampler's step from its discharged level for each row and prints no figure
        when the larger step is under 0.5 V. The output follower's drain is cut from VDD during discharge, so the
-       5 nA row steps 0.62 to 0.64 V.
+       5 nA row steps 0.63 to 0.64 V (CI run of commit 0ea3a12).
      - settle bench
    * - 20
      - With a fault rerunning the frame at three corners and the configurations run in turn, CI takes about 34
        minutes against the 30-minute aim.
      - endangers CI
-     - No fault reruns the frame, and the two configurations run side by side.
+     - No fault reruns the frame, and the two configurations run side by side. The CI run of commit 0ea3a12
+       took 15 minutes on 8 cores, of which each extracted frame took about 12.
      - the CI run's time
