@@ -183,3 +183,10 @@ Row line beside the detector line
    row lines, the coupling is 0.04 fF, and the 50 nA difference is 0.17 mV. The 5 nA pixel still reads 2.5 mV
    under the schematic one in that comparison, which stays on the open list, and the frame's INL is 0.23 to
    0.37% in the CI run of commit 0ea3a12.
+
+Amplifier output wiring left out of the loop bench
+   The loop bench breaks the schematic pixel at the MP1 gate, and a leaf carries no wire load, so the margin was
+   judged with no wiring on the amplifier output. The drawn pixel puts 6.7 fF of wiring there (2.7 fF of it to
+   DET, 1.3 fF each to VNW and COMS). As a plain 7 fF to ground it took the worst margin from 49.6 to 43.1 degrees
+   at ss_cold and VCOM 1.0 V. The loop bench now adds the extraction's couplings to every broken loop, which
+   gives 45.8 degrees there, and the common-mode margin 46.2 degrees.

@@ -57,14 +57,14 @@ Commands: `signoff sim benches/crossings.toml bias --corner ff_low_supply,ss_pas
      - 1.87 (0.7 V)
    * - loop.phase_margin_deg, worse VCOM end
      - at least 45 deg
-     - 57.4 (1.0 V)
-     - 49.6 (1.0 V)
-     - 56.3 (1.0 V)
+     - 52.5 (0.7 V)
+     - 45.8 (1.0 V)
+     - 51.0 (1.0 V)
    * - loop.common_mode_deg, worse VCOM end
      - at least 45 deg
-     - 54.8 (0.7 V)
-     - 49.1 (1.0 V)
-     - 53.2 (1.0 V)
+     - 50.8 (0.7 V)
+     - 46.2 (1.0 V)
+     - 49.2 (1.0 V)
    * - spread.offset_mv, mean and 3 sigma
      - within 40 mV
      - -11.0 to 5.6
@@ -77,7 +77,8 @@ Commands: `signoff sim benches/crossings.toml bias --corner ff_low_supply,ss_pas
      - 1.31%
 
 No pixel figure leaves its limit at a crossing. The pixel and column half hold no resistor or capacitor of the
-kit, so ss_passives_low gives the same bias and loop figures as ss_cold.
+kit, so ss_passives_low gives the same bias and loop figures as ss_cold. The loop figures include the drawn
+pixel's wiring on the amplifier output, which the loop bench carries.
 
 Integration stage, readout chain and drawn core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -35,8 +35,8 @@ configuration, with only the items of signoff/pending failing, and SIGNOFF PASS 
 |---|---|---|---|---|
 | Detector bias change, 5 to 50 nA (bias_stability) | at most 3 mV | 2.19 mV | ss_cold, VCOM 0.7 V | schematic |
 | Pixel bias offset, mean and 3 sigma (bias_spread) | within 40 mV | -6.3 to 10.4 mV | tt, 50 samples | schematic |
-| SBDI loop phase margin, 5 and 50 nA (loop_stability) | at least 45 deg | 49.6 deg | ss_cold, VCOM 1.0 V | schematic |
-| Common-mode loop margin, sixteen pixels (loop_common_mode, own row) | at least 45 deg | 49.1 deg | ss_cold, VCOM 1.0 V | schematic |
+| SBDI loop phase margin, 5 and 50 nA (loop_stability) | at least 45 deg | 45.8 deg | ss_cold, VCOM 1.0 V | schematic, with the drawn pixel's wiring on the amplifier output |
+| Common-mode loop margin, sixteen pixels (loop_common_mode, own row) | at least 45 deg | 46.2 deg | ss_cold, VCOM 1.0 V | schematic, with the same wiring |
 | Mirror gain sigma over mean (mirror_spread) | at most 5% | 1.55% | tt, 50 samples | schematic |
 | Frame full scale at typical (function_typical) | at least 0.3 V | 0.449 V | tt | extracted core |
 | Frame full scale (function) | at least 0.3 V | 0.403 V | ss_cold | extracted core |
