@@ -52,7 +52,7 @@ clean:
 # The bias bench started with uic, outside CI: its start check must void both runs
 wrong-start:
 	mkdir -p build/wrong_start
-	sed -e 's/^tran 10n 8.5u$$/tran 10n 8.5u uic/' -e 's#^\.include #.include ../../benches/#' \
+	sed -e 's/^\( *\)tran 10n 8.5u$$/\1tran 10n 8.5u uic/' -e 's#^\.include #.include ../../benches/#' \
 		-e 's#benches/\.\./circuits/#circuits/#' benches/bias.sp > build/wrong_start/bias.sp
 	printf 'include = "signoff/readout.toml"\n[[bench]]\nname = "bias_uic"\ndeck = "build/wrong_start/bias.sp"\n' \
 		> build/wrong_start/wrong_start.toml

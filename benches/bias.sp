@@ -53,61 +53,36 @@ save v(det0) v(xrest.det1) v(xrest.det2) v(xrest.det3) v(xrest.det4) v(xrest.det
 set start_error = 0
 set start_drift = 0
 
-* 5 nA
-alterparam idet=5n
-reset
-tran 10n 8.5u
-let worst_error = 0
-let worst_drift = 0
-meas tran vcom_level find v(vcom) at=1u
-foreach node det0 xrest.det1 xrest.det2 xrest.det3 xrest.det4 xrest.det5 xrest.det6 xrest.det7 xrest.det8 xrest.det9 xrest.det10 xrest.det11 xrest.det12 xrest.det13 xrest.det14 xrest.det15
-  let det_now = 1e3
-  let det_before = -1e3
-  meas tran det_now find v($node) at=1u
-  meas tran det_before find v($node) at=0.5u
-  if abs(det_now - vcom_level) > worst_error
-    let worst_error = abs(det_now - vcom_level)
+* 5 nA, then 50 nA
+foreach current 5 50
+  alterparam idet={$current}n
+  reset
+  tran 10n 8.5u
+  let worst_error = 0
+  let worst_drift = 0
+  meas tran vcom_level find v(vcom) at=1u
+  foreach node det0 xrest.det1 xrest.det2 xrest.det3 xrest.det4 xrest.det5 xrest.det6 xrest.det7 xrest.det8 xrest.det9 xrest.det10 xrest.det11 xrest.det12 xrest.det13 xrest.det14 xrest.det15
+    let det_now = 1e3
+    let det_before = -1e3
+    meas tran det_now find v($node) at=1u
+    meas tran det_before find v($node) at=0.5u
+    if abs(det_now - vcom_level) > worst_error
+      let worst_error = abs(det_now - vcom_level)
+    end
+    if abs(det_now - det_before) > worst_drift
+      let worst_drift = abs(det_now - det_before)
+    end
   end
-  if abs(det_now - det_before) > worst_drift
-    let worst_drift = abs(det_now - det_before)
+  if worst_error > $start_error
+    set start_error = "$&worst_error"
   end
-end
-if worst_error > $start_error
-  set start_error = "$&worst_error"
-end
-if worst_drift > $start_drift
-  set start_drift = "$&worst_drift"
-end
-meas tran det_mean5 avg v(det0) from=6.075u to=8.075u
-set det_mean5 = "$&det_mean5"
-
-* 50 nA
-alterparam idet=50n
-reset
-tran 10n 8.5u
-let worst_error = 0
-let worst_drift = 0
-meas tran vcom_level find v(vcom) at=1u
-foreach node det0 xrest.det1 xrest.det2 xrest.det3 xrest.det4 xrest.det5 xrest.det6 xrest.det7 xrest.det8 xrest.det9 xrest.det10 xrest.det11 xrest.det12 xrest.det13 xrest.det14 xrest.det15
-  let det_now = 1e3
-  let det_before = -1e3
-  meas tran det_now find v($node) at=1u
-  meas tran det_before find v($node) at=0.5u
-  if abs(det_now - vcom_level) > worst_error
-    let worst_error = abs(det_now - vcom_level)
+  if worst_drift > $start_drift
+    set start_drift = "$&worst_drift"
   end
-  if abs(det_now - det_before) > worst_drift
-    let worst_drift = abs(det_now - det_before)
-  end
+  let det_mean = 1e3
+  meas tran det_mean avg v(det0) from=6.075u to=8.075u
+  set det_mean$current = "$&det_mean"
 end
-if worst_error > $start_error
-  set start_error = "$&worst_error"
-end
-if worst_drift > $start_drift
-  set start_drift = "$&worst_drift"
-end
-meas tran det_mean50 avg v(det0) from=6.075u to=8.075u
-set det_mean50 = "$&det_mean50"
 
 * Change of the mean DET voltage over integration
 let delta_mv = 1000*abs($det_mean50 - $det_mean5)
