@@ -24,7 +24,7 @@ Infrared Focal Plane Array" (section II), scaled to a 1.8 V process, with true C
 
 ## Results
 
-Figures from `.ci/run` on a fresh clone of commit 1f49603 (2026-12-20, 17 min 41 s on 8 cores), which ran
+Figures from `.ci/run` on a fresh clone of commit 1690347 (2026-12-20, 19 min 22 s on 8 cores), which ran
 `signoff run` on both configurations. The one-pixel benches (bias, spread, mirror, loop) and the noise bench
 simulate the schematic. The frame, settle and core benches simulate the drawn core's Magic extraction, with the
 other twelve pixels, the CDS stage, the output buffer and the bias block as schematics. signoff's own table
