@@ -4,8 +4,9 @@ Design failures
 Each entry is a failure met while the column was built, with its cause and the fix. Every figure comes from a
 simulation made while designing: `signoff sim` of the block's own bench (settle, loop, bias, mirror, noise,
 frame, core) or a plain ngspice deck of the block at the kit's corner, at tt unless the entry names another
-corner. The figures are from the schematic, except under Drawn core, where each entry says which figures come
-from the extracted layout. None is from the model.
+corner. The figures are from the schematic, except under Drawn core, Row memory and Model, where each entry
+says which figures come from the extracted layout. None is from the model, apart from the model bench's error
+figures under Model.
 
 Readout chain
 -------------
@@ -84,7 +85,7 @@ Replica fractions off
 VISO slow after each row start
    Each row start charges the Miso gate from VISO. With a 250 nA replica VISO was still 14 mV low when
    integration began. The replica now runs at 1 uA with four Miso units and a sixteen-unit level diode, and
-   VISO is back within 0.1 mV.
+   VISO is back within 0.1 mV on the schematic. The drawn integrator does not reach that (see Row memory).
 
 Output bit order of the co-simulation
    The Icarus bridge sends a vector most significant bit first, so the d_cosim output list begins with row 15.
@@ -190,3 +191,91 @@ Amplifier output wiring left out of the loop bench
    DET, 1.3 fF each to VNW and COMS). As a plain 7 fF to ground it took the worst margin from 49.6 to 43.1 degrees
    at ss_cold and VCOM 1.0 V. The loop bench now adds the extraction's couplings to every broken loop, which
    gives 45.8 degrees there, and the common-mode margin 46.2 degrees.
+
+Row memory
+----------
+
+A 5 nA row read after a 50 nA row reads lower than one read after a 5 nA row. Scratch decks of sixteen rows
+(5, 5, 5, 50, 5, 50, 5, 20, 5, 35, 5, 50, 50, 5, 5 and 5 nA) gave, at the sampler, the figures below. The
+drawn column is the extracted core with twelve schematic pixels, the other the schematic core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Schematic core
+     - Drawn core
+   * - tt
+     - -0.57 mV
+     - -2.16 mV
+   * - ss_cold
+     - -0.09 to -0.21 mV
+     - -1.41 mV
+   * - ff_hot
+     - -1.11 to -1.36 mV
+     - -3.16 mV
+
+The main part comes from COL, which floats between rows at the last row's level. Miso runs in weak
+inversion, so COL sits about 81 mV per decade of current lower after a bright row, and at 5 nA it is still
+rising when the clamp releases. That charge comes out of INT after the reference is taken. A stiff clamp
+level in a scratch copy (a measurement only) left -0.77 mV of it at tt on the schematic. In the drawn
+integrator, ISO_B carries 12.7 fF of wire (3 fF of it to ISO), so its minimum inverter is slow, and Mgaten and
+Mgateoff conduct together for about a nanosecond at every row start. VISO then dips 96 to 99 mV instead of
+25 to 30 mV and is still 8 mV low at the clamp release at ff_hot. Removing ISO_B's wire capacitors from the
+extraction took the ff_hot figure from -3.16 to -2.29 mV, and the remaining 1 mV is COL's extra wire (about
+55 fF). A smaller part (+0.3 to +0.6 mV, decaying over two to three rows) comes through the clamp level VCL,
+which takes each row's clamp charge through a 440 ns time constant.
+
+The effect is not linear in the previous row's current. It fits -A (1 - I_now / I_prev) for a brighter
+previous row, with A near 2.2 to 2.5 mV at tt on the drawn core, and a row after 20 nA already shows about 75%
+of the effect after 50 nA. It lies inside the inl row (0.7% of full scale at ff_hot) and takes up to 3 mV of
+the model's 4.5 mV budget, since the model has no term for it. A switch from COL to a level near its 5 nA
+value, on between rows, removed the COL part in a scratch copy (-3.16 to +0.61 mV at ff_hot on the drawn
+core) with a bench source for the level. Built for real it needs a Miso replica in the bias block, a port
+and a drawn device. A break-before-make gate switch or a stronger ISO_B inverter would remove the
+shoot-through. Neither is in the design yet.
+
+The first 5 nA reading after the lead-in row also carries start-up charge. Drawn pixel 0's mirror gate couples
+0.62 fF to RESET_B, so the release of the reset state leaves about 1.1 fC on that slow node, and the pixel's
+current is 1.07% high mid-integration at ff_hot (1.7% at tt, 2.4% at ss_cold). Removing that capacitor took
+pixel 0's difference from a schematic pixel to 0.02 mV. The 2.5 mV by which a drawn 5 nA pixel read under a
+schematic one (Drawn core above) was row order: the drawn one followed a 50 nA row.
+
+Model
+-----
+
+Schematic integrator 5% off
+   The drawn INT carries about 113 fF of wiring, so the extracted column's full scale is about 5% under the
+   schematic's (0.449 against 0.474 V in one-pixel runs at tt). A model fitted on the schematic integrator would
+   miss by that much. The mirror and chain block runs of the model therefore use the extracted core.
+
+Follower lag at clamp release
+   INT already falls when the clamp opens at 75 ns, and the first follower trails it, so the chain run's static
+   transfer read 2 mV high at 50 nA. The model has a lag term, fitted at 11 ns at tt, which matches the
+   follower's transconductance and load.
+
+Drawn row charge
+   Drawn pixels read 1.1 to 1.4 mV under schematic ones through extra row-switching charge. The model fits one
+   row charge for each kind of pixel (4.65 and 6.34 fC at tt).
+
+Gain form at ss_cold
+   A quadratic in ln I missed the mirror gain by 0.3% at ss_cold, because the current that DET's offset from
+   VCOM drives through the detector's 20 MOhm weighs as 1/I. The gain now has an explicit shunt-current term.
+
+A slow discharge device is no model fault
+   A discharge device of L = 5 um instead of 0.5 um in the output buffer moved the model's error only from 0.68
+   to 0.72%, because OUT still reaches its level within the sample. The planted model fault drops the
+   multiplier of the pixel's output cascode instead.
+
+Sequencer flow
+--------------
+
+Hold at the fast corner
+   After the clock tree, the flow's repair with a 0.1 ns hold margin found 13 endpoints at the fast corner
+   (worst -0.005 ns against the margin, a removal check on row[12]) and inserted one hold buffer. The sign-off
+   timing then reads 0.256 ns of hold slack at the fast corner (sequencer_flow run while building the flow).
+
+Unannotated drivers in OpenSTA
+   The timing script first failed on every driver without parasitics. Five such drivers have no load (two half
+   adder SUM pins and the tree builder's three dummy loads). Only a driver whose net has loads now fails.
+

@@ -69,7 +69,7 @@ none of them comes from this project's circuits.
        returns, adding 3 to 8% to the next reading.
      - breaks model agreement
      - ROW and ROW_B steer the mirror current onto COL or onto DUMP, held at COL's level, so it never stops.
-     - mirror bench with rows switching at the row timing; row inl
+     - mirror bench with rows switching at the row timing; rows inl and model_agreement
    * - 9
      - From a start with uic, DET needs up to 226 us to reach VCOM, and most rows of a frame read with MP1
        still off, silently.
@@ -77,7 +77,7 @@ none of them comes from this project's circuits.
      - No uic; the sequencer's reset state gives INT, COL, CL and the sampler DC paths; every transient bench
        checks each DET before the first integration and prints no figure when it fails (the window of the
        check as revised under 13).
-     - start check in the bias, mirror, frame, settle and core benches
+     - start check in the bias, mirror, frame, settle, core and model benches
 
 Later findings
 --------------

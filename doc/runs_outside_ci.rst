@@ -160,3 +160,49 @@ moving when the first row opens. At VCOM 0.7 V the error alone stays inside the 
 drift test that voids that run. The same bench from its operating point reads a drift of 0 mV and an error of
 at most 10.6 mV over both VCOM ends and the three corners (`signoff sim signoff/readout.toml bias --corner
 tt,ss_cold,ff_hot`).
+
+Linearity from the model
+------------------------
+
+Command: `make linearity`. It fits the model from its own block runs at tt, ss_cold and ff_hot (the model
+bench without its transistor reference) and evaluates it at 46 currents from 5 to 50 nA for a drawn pixel.
+It writes doc/linearity.png and doc/linearity.txt and took 6 min 15 s with two corners at a time. Every figure
+in this section comes from the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Full scale
+     - INL
+     - Dark level
+     - Mirror gain at 5 and 50 nA
+     - Noise floor at 5 nA
+     - Dynamic range
+   * - tt
+     - 0.451 V
+     - 0.096%
+     - 0.724 V
+     - 10.00 and 9.98
+     - 576 e-
+     - 60.7 dB
+   * - ss_cold
+     - 0.404 V
+     - 0.087%
+     - 0.722 V
+     - 9.52 and 9.92
+     - 578 e-
+     - 60.7 dB
+   * - ff_hot
+     - 0.505 V
+     - 0.157%
+     - 0.724 V
+     - 10.44 and 10.02
+     - 544 e-
+     - 61.2 dB
+
+The first fit used a quadratic in ln I for the mirror gain and missed the ss_cold block runs by 0.3%, which the
+shunt-current term now carries (Design failures, Model). The model holds no term for the row memory, so these
+INL figures are those of rows read in steady order. The frame's INL, read in alternating order on the
+transistors, is higher (0.23 to 0.37% over the three corners in the CI run of commit 1690347).
+

@@ -1,0 +1,145 @@
+Model reference: the column's readings of eight pixels, drawn and schematic, low and high in turn
+
+.include "@HEADER@"
+.include "@NETLIST@"
+.include "@CIRCUITS@/column.spice"
+.include "@BENCHES@/fixtures.spice"
+.param vrst=1.4 vclamp=0.72
+.param @READING_CURRENTS@
+* Reset state until t0, then the lead-in row (pixel 15) and one row for each reading
+.param t0=1u row=2.5u
+
+* Supplies and pins
+Vdd VDD 0 {vdd}
+Vddd VDDD 0 {vdd}
+Vcom vcom_source 0 {vcom}
+Rcom vcom_source VCOM 1k
+Vrst vrst_source 0 {vrst}
+Rrst vrst_source VRST 1k
+Vclamp vclamp_source 0 {vclamp}
+Rclamp vclamp_source VCLAMP 1k
+Vibias ibias_supply 0 {vdd}
+Ibias ibias_supply IBIAS 1u
+
+* Detectors: the eight read pixels alternate between the drawn core (0 to 3) and schematic pixels (4 to 7)
+Vdetcom DETCOM 0 {vcom}
+Xdet0 DET0 DETCOM detector idet={reading_current0}
+Xdet1 DET1 DETCOM detector idet={reading_current2}
+Xdet2 DET2 DETCOM detector idet={reading_current4}
+Xdet3 DET3 DETCOM detector idet={reading_current6}
+Xdet4 DET4 DETCOM detector idet={reading_current1}
+Xdet5 DET5 DETCOM detector idet={reading_current3}
+Xdet6 DET6 DETCOM detector idet={reading_current5}
+Xdet7 DET7 DETCOM detector idet={reading_current7}
+Xdet8 DET8 DETCOM detector idet=27.5n
+Xdet9 DET9 DETCOM detector idet=27.5n
+Xdet10 DET10 DETCOM detector idet=27.5n
+Xdet11 DET11 DETCOM detector idet=27.5n
+Xdet12 DET12 DETCOM detector idet=27.5n
+Xdet13 DET13 DETCOM detector idet=27.5n
+Xdet14 DET14 DETCOM detector idet=27.5n
+Xdet15 DET15 DETCOM detector idet=27.5n
+
+* Selected rows, each for 2075 ns from its row start
+Vrow15 row15_level 0 pwl(0 0 {t0} 0 {t0+1n} {vdd} {t0+2075n} {vdd} {t0+2076n} 0)
+Vrow0 row0_level 0 pwl(0 0 {t0+1*row} 0 {t0+1*row+1n} {vdd} {t0+1*row+2075n} {vdd} {t0+1*row+2076n} 0)
+Vrow4 row4_level 0 pwl(0 0 {t0+2*row} 0 {t0+2*row+1n} {vdd} {t0+2*row+2075n} {vdd} {t0+2*row+2076n} 0)
+Vrow1 row1_level 0 pwl(0 0 {t0+3*row} 0 {t0+3*row+1n} {vdd} {t0+3*row+2075n} {vdd} {t0+3*row+2076n} 0)
+Vrow5 row5_level 0 pwl(0 0 {t0+4*row} 0 {t0+4*row+1n} {vdd} {t0+4*row+2075n} {vdd} {t0+4*row+2076n} 0)
+Vrow2 row2_level 0 pwl(0 0 {t0+5*row} 0 {t0+5*row+1n} {vdd} {t0+5*row+2075n} {vdd} {t0+5*row+2076n} 0)
+Vrow6 row6_level 0 pwl(0 0 {t0+6*row} 0 {t0+6*row+1n} {vdd} {t0+6*row+2075n} {vdd} {t0+6*row+2076n} 0)
+Vrow3 row3_level 0 pwl(0 0 {t0+7*row} 0 {t0+7*row+1n} {vdd} {t0+7*row+2075n} {vdd} {t0+7*row+2076n} 0)
+Vrow7 row7_level 0 pwl(0 0 {t0+8*row} 0 {t0+8*row+1n} {vdd} {t0+8*row+2075n} {vdd} {t0+8*row+2076n} 0)
+Xrow15 row15_level ROW15 VDDD 0 drive
+Xrow_b15 row15_level ROW_B15 VDDD 0 drive_b
+Xrow0 row0_level ROW0 VDDD 0 drive
+Xrow_b0 row0_level ROW_B0 VDDD 0 drive_b
+Xrow1 row1_level ROW1 VDDD 0 drive
+Xrow_b1 row1_level ROW_B1 VDDD 0 drive_b
+Xrow2 row2_level ROW2 VDDD 0 drive
+Xrow_b2 row2_level ROW_B2 VDDD 0 drive_b
+Xrow3 row3_level ROW3 VDDD 0 drive
+Xrow_b3 row3_level ROW_B3 VDDD 0 drive_b
+Xrow4 row4_level ROW4 VDDD 0 drive
+Xrow_b4 row4_level ROW_B4 VDDD 0 drive_b
+Xrow5 row5_level ROW5 VDDD 0 drive
+Xrow_b5 row5_level ROW_B5 VDDD 0 drive_b
+Xrow6 row6_level ROW6 VDDD 0 drive
+Xrow_b6 row6_level ROW_B6 VDDD 0 drive_b
+Xrow7 row7_level ROW7 VDDD 0 drive
+Xrow_b7 row7_level ROW_B7 VDDD 0 drive_b
+
+* The other rows stay on the dump line, from one driver pair
+Vidle idle_level 0 0
+Xidle idle_level ROW_IDLE VDDD 0 drive
+Xidle_b idle_level ROW_B_IDLE VDDD 0 drive_b
+
+* Column controls at the row timing; the reset state holds RESET, CLAMP, ISO and SAMPLE asserted
+Vreset reset_level 0 pulse(0 {vdd} {t0+50n} 1n 1n 2449n {row})
+Vclampctl clamp_level 0 pulse({vdd} 0 {t0+75n} 1n 1n 2424n {row})
+Viso iso_level 0 pulse({vdd} 0 {t0+2075n} 1n 1n 424n {row})
+Vdisch disch_level 0 pulse(0 {vdd} {t0+2075n} 1n 1n 24n {row})
+Vsample sample_level 0 pwl(0 {vdd} {t0} {vdd} {t0+1n} 0
++ {t0+2075n} 0 {t0+2076n} {vdd} {t0+2475n} {vdd} {t0+2476n} 0
++ {t0+1*row+2075n} 0 {t0+1*row+2076n} {vdd} {t0+1*row+2475n} {vdd} {t0+1*row+2476n} 0
++ {t0+2*row+2075n} 0 {t0+2*row+2076n} {vdd} {t0+2*row+2475n} {vdd} {t0+2*row+2476n} 0
++ {t0+3*row+2075n} 0 {t0+3*row+2076n} {vdd} {t0+3*row+2475n} {vdd} {t0+3*row+2476n} 0
++ {t0+4*row+2075n} 0 {t0+4*row+2076n} {vdd} {t0+4*row+2475n} {vdd} {t0+4*row+2476n} 0
++ {t0+5*row+2075n} 0 {t0+5*row+2076n} {vdd} {t0+5*row+2475n} {vdd} {t0+5*row+2476n} 0
++ {t0+6*row+2075n} 0 {t0+6*row+2076n} {vdd} {t0+6*row+2475n} {vdd} {t0+6*row+2476n} 0
++ {t0+7*row+2075n} 0 {t0+7*row+2076n} {vdd} {t0+7*row+2475n} {vdd} {t0+7*row+2476n} 0
++ {t0+8*row+2075n} 0 {t0+8*row+2076n} {vdd} {t0+8*row+2475n} {vdd} {t0+8*row+2476n} 0)
+Vcap4p cap4p_level 0 0
+Xreset reset_level RESET_B VDDD 0 drive
+Xclamp clamp_level CLAMP VDDD 0 drive
+Xiso iso_level ISO VDDD 0 drive
+Xdisch disch_level DISCH VDDD 0 drive
+Xsample sample_level SAMPLE VDDD 0 drive
+Xcap4p cap4p_level CAP4P VDDD 0 drive
+
+* Column and sampler
+Xcolumn DET0 DET1 DET2 DET3 DET4 DET5 DET6 DET7 DET8 DET9 DET10 DET11 DET12 DET13 DET14 DET15
++ ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7 ROW_IDLE ROW_IDLE ROW_IDLE ROW_IDLE ROW_IDLE ROW_IDLE ROW_IDLE ROW15
++ ROW_B0 ROW_B1 ROW_B2 ROW_B3 ROW_B4 ROW_B5 ROW_B6 ROW_B7 ROW_B_IDLE ROW_B_IDLE ROW_B_IDLE ROW_B_IDLE ROW_B_IDLE ROW_B_IDLE ROW_B_IDLE ROW_B15
++ VCOM VRST VCLAMP IBIAS RESET_B CLAMP ISO DISCH CAP4P OUT VDD 0 column
+Xsampler OUT SAMPLE HOLD 0 sampler
+
+.control
+set num_threads=1
+save v(hold) v(sample) v(vcom) v(vdd) v(det0) v(det1) v(det2) v(det3) v(det4) v(det5) v(det6) v(det7) v(det8) v(det9) v(det10) v(det11) v(det12) v(det13) v(det14) v(det15)
+tran 2n 23.6u 0 10n
+
+* Start check: every DET within 70 mV of VCOM at t0 and moved under 0.5 mV in the 0.5 us before
+let worst_error = 0
+let worst_drift = 0
+let vcom_level = -1e3
+meas tran vcom_level find v(vcom) at=1u
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let det_now = 1e3
+  let det_before = -1e3
+  meas tran det_now find v(det$k) at=1u
+  meas tran det_before find v(det$k) at=0.5u
+  if abs(det_now - vcom_level) > worst_error
+    let worst_error = abs(det_now - vcom_level)
+  end
+  if abs(det_now - det_before) > worst_drift
+    let worst_drift = abs(det_now - det_before)
+  end
+end
+let start_error_mv = 1000*worst_error
+let start_drift_mv = 1000*worst_drift
+echo "reference_start_error_mv = $&start_error_mv"
+echo "reference_start_drift_mv = $&start_drift_mv"
+
+* Each reading at its row's SAMPLE fall
+let half = v(vdd)[0]/2
+let k = 0
+while k < 8
+  let from = 1u + (k + 1)*2.5u + 2.3u
+  let held = -1
+  meas tran held find v(hold) when v(sample)=$&half fall=1 td=$&from
+  echo "reference_hold$&k = $&held"
+  let k = k + 1
+end
+.endc
+.end

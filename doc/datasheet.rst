@@ -1,0 +1,411 @@
+SCI column readout
+==================
+
+The column readout turns the photocurrents of one column of an infrared focal-plane array into sampled
+voltages, one row at a time. Every pixel holds its detector at the set point VCOM with a share-buffered
+direct-injection (SBDI) loop that runs all the time, and a cascode mirror copies the detector current ten
+times. The copy always flows. A complementary steering pair sends it onto the column line COL while the row is
+selected and onto a dump line held at COL's level otherwise, so the mirror never sees a transient. The
+selected row discharges a shared 2 pF integrator (4 pF with CAP4P) for exactly 2 us. A clamp-capacitor CDS
+stage then removes the reset level, and a dynamically discharged follower drives the result into a 2 pF
+sampler within 400 ns. OUT falls as the detector current rises.
+
+The circuit is built on SKY130 for 1.62 to 1.98 V and -40 to 85 C. The structure follows the
+switch-current integration readout of "A New Cryogenic CMOS Readout Structure for Infrared Focal Plane Array"
+(section II), scaled to a 1.8 V process, with true CDS order and current steering.
+
+Block diagram
+-------------
+
+::
+
+    detector (bench)     pixel x16                               column, once
+    I_det||20M||2p  +------------------------------+  COL  +---------------------------------------------+
+     DET ---------->| MP1 -> mirror x10 -+- ROW ----|------>| Miso (ISO) -> INT (2p | 4p) -> DNW NMOS SF |
+                    |  ^ MPi/MNl         +- ROW_B --|-> DUMP (held at COL level)  ^ VRST reset          |
+                    +--|-----|---------------------+       | SFOUT -> Cclamp -> CL -> PMOS SF            |
+      COMS, COMG, VNW <+-----+-> column half                |  -> PFOUT -> DNW NMOS buffer + DISCH -> OUT --> 2 pF sampler
+                                                            +---------------------------------------------+
+    sequencer (40 MHz) -> kit buffers and inverters -> ROW/ROW_B[15:0], RESET_B, CLAMP, ISO, DISCH, SAMPLE
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - File
+     - Function
+   * - pixel
+     - circuits/pixel.spice
+     - SBDI input device MP1 with its half of the shared amplifier (MPi, MNl), cascode mirror with one input
+       and ten output units, steering pair to COL or DUMP
+   * - column_half
+     - circuits/column_half.spice
+     - the amplifier's shared half: tail into COMS, MPiL at VCOM, diode MNlL on COMG, well bias VNW
+   * - integrator
+     - circuits/integrator.spice
+     - isolation device Miso, 2 pF and switched 2 pF MIM capacitors, PMOS reset to VRST, DUMP holder, NMOS
+       follower in deep n-well
+   * - cds
+     - circuits/cds.spice
+     - 1 pF clamp capacitor, clamp switch, PMOS follower, and the clamp level made from follower replicas so
+       that OUT's dark level sits at VCLAMP at every corner
+   * - outbuf
+     - circuits/outbuf.spice
+     - NMOS follower in deep n-well into OUT, discharge device, holding sink
+   * - bias
+     - circuits/bias.spice
+     - VBN, VBP, the mirror cascode VCASC and the isolation gate VISO, all from IBIAS
+   * - sequencer
+     - rtl/sequencer.sv
+     - row timing at 40 MHz, 100 cycles a row, 16 rows a frame
+
+The core (column half, four pixels and the integrator) is drawn by tools/draw_core.py. It measures 80 by
+200 um. The other twelve pixels, the CDS stage, the output buffer and the bias block are schematics.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level or load
+     - Function
+   * - DET0 to DET15
+     - in
+     - held at VCOM by the pixel
+     - detector anodes; the detector current flows into the pin
+   * - ROW0 to ROW15, ROW_B0 to ROW_B15
+     - in
+     - VSS or VDD, one pair a row
+     - row select (high) and its complement, from one kit buffer and one kit inverter each
+   * - RESET_B
+     - in
+     - VSS or VDD, active low
+     - resets INT to VRST
+   * - CLAMP
+     - in
+     - VSS or VDD, active high
+     - clamps the CDS node to the clamp level
+   * - ISO
+     - in
+     - VSS or VDD, active high
+     - joins COL to INT through Miso while the row integrates
+   * - DISCH
+     - in
+     - VSS or VDD, active high
+     - empties OUT and the sampler before the follower charges them
+   * - CAP4P
+     - in
+     - VSS or VDD, static
+     - high selects 4 pF of integration capacitance
+   * - VCOM
+     - in
+     - 0.7 to 1.0 V
+     - detector set point
+   * - VRST
+     - in
+     - 1.4 V
+     - integrator reset level
+   * - VCLAMP
+     - in
+     - 0.72 V
+     - OUT's dark level
+   * - IBIAS
+     - in
+     - 1 uA into the pin
+     - reference current for every bias of the column
+   * - OUT
+     - out
+     - 2 pF sampler (kit NMOS switch)
+     - the column's output, falling with detector current
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+     - analog blocks and kit drivers
+
+The benches feed VCOM, VRST and VCLAMP through 1 kOhm and every gate through a kit driver.
+
+Row timing
+----------
+
+The sequencer runs from a 40 MHz clock, 100 cycles a row and 16 rows a frame, which gives a 400 kHz row rate.
+CDS is taken in true order: the clamp releases after the reset, so reset kTC, reset charge injection and the
+follower offset cancel. While rst_n is low the sequencer holds RESET, CLAMP, ISO and SAMPLE asserted and every
+row on the dump, so INT, COL, CL and the sampler have DC paths.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - Time
+     - Event
+   * - 0
+     - 0 ns
+     - ROW[k] rises and ROW_B[k] falls, ISO rises, RESET_B falls, CLAMP rises
+   * - 2
+     - 50 ns
+     - RESET_B rises
+   * - 3
+     - 75 ns
+     - CLAMP falls, and integration starts with the reference on the clamp capacitor
+   * - 83
+     - 2075 ns
+     - ROW[k] falls, ROW_B[k] rises and ISO falls, so integration ends after exactly 2.000 us; DISCH and
+       SAMPLE rise
+   * - 84
+     - 2100 ns
+     - DISCH falls, and the follower charges OUT and the sampler from near 0 V
+   * - 99
+     - 2475 ns
+     - SAMPLE falls, 400 ns after integration ends
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply VDD
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 85 C
+   * - Detector set point VCOM
+     - 0.7 to 1.0 V
+   * - Detector current
+     - 5 to 50 nA, with 20 MOhm and 2 pF at the detector
+   * - Integration
+     - 2 us in a 2.5 us row
+   * - Output load
+     - 2 pF sampler
+
+Above 50 nA, Miso stops INT near COL and the next reset restores it.
+
+Results
+-------
+
+.. results start
+
+.. Generated by tools/datasheet.py from the CI run of 1690347; do not edit by hand.
+
+Every figure below is from the CI run of 1690347, unless a cell names another run. The worst figure is the one
+nearest its limit over the corners and conditions that the row names, and the margin is its distance
+from that limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt, schematic
+     - tt, extracted core
+     - Worst over corners
+     - Mismatch
+     - Margin
+     - Status
+   * - bias_stability: Detector bias change from 5 to 50 nA
+     - at most 3 mV
+     - 1.78 mV
+     - no drawn block
+     - 2.19 mV (ss_cold vcom=0.7, schematic)
+     -
+     - 0.812 mV
+     - met
+   * - bias_spread: Pixel bias offset from the set point, mean and 3 sigma, untrimmed
+     - at least -40 and at most 40 mV
+     - samples only
+     - no drawn block
+     - 10.4 mV (tt, 3sigma of 50 samples, schematic)
+     - -6.34 mV to 10.4 mV (3sigma, 50 samples)
+     - 29.6 mV
+     - met
+   * - loop_stability: SBDI loop phase margin, worse of 5 and 50 nA
+     - at least 45 deg
+     - 47.6 deg
+     - no drawn block
+     - 45.8 deg (ss_cold vcom=1.0, schematic)
+     -
+     - 0.826 deg
+     - met
+   * - mirror_spread: Mirror gain sigma over mean, untrimmed
+     - at most 0.05
+     - samples only
+     - no drawn block
+     - 0.0155 (tt, sigma/mean of 50 samples, schematic)
+     - 0.0155 (sigma/mean, 50 samples)
+     - 0.0345
+     - met
+   * - function_typical: 16-pixel frame at typical: output change for 50 nA
+     - at least 0.3 V
+     - 0.474 V (schematic run at tt, make datasheet)
+     - 0.449 V
+     - 0.449 V (tt, extracted core)
+     -
+     - 0.149 V
+     - met
+   * - function: 16-pixel frame: output change for 50 nA
+     - at least 0.3 V
+     - 0.474 V (schematic run at tt, make datasheet)
+     - 0.449 V
+     - 0.403 V (ss_cold, extracted core)
+     -
+     - 0.103 V
+     - met
+   * - inl: Integral nonlinearity from 5 to 50 nA, share of full scale
+     - at most 1 %
+     - 0.118 % (schematic run at tt, make datasheet)
+     - 0.28 %
+     - 0.37 % (ss_cold, extracted core)
+     -
+     - 0.63 %
+     - met
+   * - power: Column power at a 400 kHz row rate
+     - at most 120 uW
+     - 94.5 uW (schematic run at tt, make datasheet)
+     - 94.5 uW
+     - 94.5 uW (tt, extracted core)
+     -
+     - 25.5 uW
+     - met
+   * - four_pf (stretch): 4 pF setting: output change for 50 nA
+     - at least 0.15 V
+     - 0.238 V (schematic run at tt, make datasheet)
+     - 0.226 V
+     - 0.226 V (tt cap4p=1, extracted core)
+     -
+     - 0.0759 V
+     - met
+   * - settling: Output error 400 ns after a 0.5 V step into 2 pF
+     - at most 2 mV
+     - 0.0081 mV (schematic run at tt, make datasheet)
+     - 0.0048 mV
+     - 0.0405 mV (ss_cold, extracted core)
+     -
+     - 1.96 mV
+     - met
+   * - noise: Input-referred noise at 50 nA and 2 us
+     - at most 1500 e-
+     - 1020 e-
+     - no drawn block
+     - 1020 e- (tt, schematic)
+     -
+     - 480 e-
+     - met
+   * - model_agreement: Model against transistors, share of full scale
+     - at most 1 %
+     - none
+     - none
+     - none
+     -
+     -
+     - pending
+   * - dynamic_range (stretch): Full scale over the noise floor at 5 nA, from the model
+     - at least 60 dB
+     - none
+     - none
+     - none
+     -
+     -
+     - not measured
+   * - sequencer_bench: Self-checking testbench mismatches against the reference model
+     - at most 0
+     - none
+     - none
+     - none
+     -
+     -
+     - pending
+   * - sequencer_coverage: Rows compared cycle by cycle
+     - at least 32
+     - none
+     - none
+     - none
+     -
+     -
+     - pending
+   * - sequencer_reset: Outputs unknown after reset in Icarus
+     - at most 0
+     - none
+     - none
+     - none
+     -
+     -
+     - pending
+   * - sequencer_slack: Worst setup or hold slack, slow and fast, 5% derate
+     - at least 0 ns
+     - none
+     - none
+     - none
+     -
+     -
+     - pending
+   * - sequencer_routing: Routing and antenna violations after detailed routing
+     - at most 0
+     - none
+     - none
+     - none
+     -
+     -
+     - pending
+   * - loop_common_mode: SBDI loop phase margin with all sixteen pixels at 50 nA moving together
+     - at least 45 deg
+     - 46.8 deg
+     - no drawn block
+     - 46.2 deg (ss_cold vcom=1.0, schematic)
+     -
+     - 1.23 deg
+     - met
+   * - core_inl: Integral nonlinearity of the drawn core's four pixels from 5 to 50 nA, share of full scale, extracted
+     - at most 1 %
+     - 0.109 % (schematic run at tt, make datasheet)
+     - 0.24 %
+     - 0.256 % (ss_cold, extracted core)
+     -
+     - 0.744 %
+     - met
+
+.. results end
+
+Row memory
+----------
+
+A dim row read after a bright one reads low. The column line COL floats between rows at the last row's level,
+and at 5 nA it is still settling when the clamp releases, so part of that charge comes out of INT after the
+reference is taken. A 5 nA row after a 50 nA row read 2.2 mV lower than after a 5 nA row at tt, 1.4 mV at
+ss_cold and 3.2 mV at ff_hot, on the extracted core in scratch runs of sixteen rows (Design failures, Row
+memory). The effect is inside the inl row, and the frame's INL above is read in alternating low and high order,
+so it includes it. The model has no term for it.
+
+Model
+-----
+
+readout/model.py predicts a reading from block runs at one corner. A reading is the dark level minus the
+chain's transfer of the fall of INT, and that fall is the mirrored charge plus the row switches' charge on the
+integration capacitance, with a lag term for the follower at the clamp release. The model bench fits it at tt
+and compares it with its own transistor reference, eight real pixels read at currents that the fit never saw,
+which gives model_agreement. `make linearity` uses it for the transfer and INL over 46 currents at each corner.
+
+Curves
+------
+
+The frame at typical, on the extracted core, with the sampler's held levels (tools/datasheet.py, from the
+frame run named above):
+
+.. image:: frame.png
+
+Transfer and INL against detector current at the three corners, from the model over 46 currents
+(`make linearity`, recorded in Runs outside CI):
+
+.. image:: linearity.png
+
+Noise spectra at typical from the noise bench's .noise runs on the schematic (tools/datasheet.py, from the
+noise run named above). The pixel's current noise is referred to the detector through the mirror gain of ten:
+
+.. image:: noise.png
+
+The drawn core (tools/plot_layout.py from tools/draw_core.py's GDS):
+
+.. image:: core_layout.png

@@ -1,0 +1,62 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+
+from datasheet import limit_text, values, worst  # noqa: E402
+
+CEILING = {"name": "settling", "max": 2, "unit": "mV"}
+FLOOR = {"name": "loop_stability", "min": 45, "unit": "deg"}
+WINDOW = {"name": "bias_spread", "min": -40, "max": 40, "unit": "mV"}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_under_a_ceiling_is_the_largest_in_either_order(order):
+    found = [("tt", 0.5), ("ss_cold", 1.5)][::order]
+    assert worst(CEILING, found) == (1.5, "ss_cold", pytest.approx(0.5))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_over_a_floor_is_the_smallest_in_either_order(order):
+    found = [("tt", 53.0), ("ss_cold", 45.8)][::order]
+    assert worst(FLOOR, found) == (45.8, "ss_cold", pytest.approx(0.8))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_in_a_window_is_the_nearer_edge_in_either_order(order):
+    found = [("tt", -6.3), ("tt", 10.4)][::order]
+    assert worst(WINDOW, found) == (10.4, "tt", pytest.approx(29.6))
+
+
+def test_a_missed_limit_has_a_negative_margin():
+    assert worst(CEILING, [("tt", 3.0)])[2] == pytest.approx(-1.0)
+
+
+def test_a_row_without_figures_fails():
+    with pytest.raises(ValueError):
+        worst(CEILING, [])
+
+
+def test_limits_read_as_words():
+    assert limit_text(WINDOW) == "at least -40 and at most 40 mV"
+
+
+def test_values_are_read_per_row(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\ninl,tt,0.28,%,schematic\ninl,ss_cold,0.37,%,schematic\n")
+    assert values(tmp_path) == {"inl": [("tt", 0.28), ("ss_cold", 0.37)]}
+
+
+def test_a_garbled_value_fails(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\ninl,tt,abc,%,schematic\n")
+    with pytest.raises(ValueError):
+        values(tmp_path)
+
+
+def test_a_missing_table_fails(tmp_path):
+    with pytest.raises(OSError):
+        values(tmp_path)

@@ -1,0 +1,258 @@
+import json
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from readout import model_bench
+from readout.model import (Model, agreement, fit_chain, fit_integration, fit_lag, fit_mirror, linearity,
+                           row_charge)
+
+CASES = Path(__file__).parent / "cases"
+FIT_CURRENTS = np.array([3, 7, 13, 22, 36, 55]) * 1e-9
+
+
+def ideal(**changes):
+    """Gain of ten into 2 pF and a chain of gain one: 50 nA takes 100 fC and reads 0.5 V under the dark level."""
+    terms = dict(mirror_gain=10.0, mirror_slope=0.0, shunt_current=0.0, capacitance=2e-12, capacitance_coefficient=0.0,
+                 row_charge={"schematic": 0.0, "drawn": 0.0}, follower_lag=0.0, dark_level=0.72,
+                 chain=(1.0, 0.0, 0.0), clamp_step=0.0)
+    return Model(**(terms | changes))
+
+
+def realistic():
+    return ideal(mirror_gain=9.976, mirror_slope=-0.0004, shunt_current=0.24e-9, capacitance=2.12e-12,
+                 capacitance_coefficient=0.017, row_charge={"schematic": 1.7e-15, "drawn": 4.3e-15}, follower_lag=8e-9, dark_level=0.724,
+                 chain=(0.955, 0.009, -0.014), clamp_step=-1.4e-3)
+
+
+# Known answers
+
+def test_an_ideal_column_reads_its_full_scale():
+    model = ideal()
+    assert model.reading(50e-9) == pytest.approx(0.22, abs=1e-12)
+    assert model.reading(5e-9) == pytest.approx(0.67, abs=1e-12)
+    assert model.column_charge(50e-9) == pytest.approx(1e-13)
+
+
+def test_each_term_moves_the_reading_its_own_way():
+    base = ideal().reading(50e-9)
+    # 2 fC more on 2 pF is 1 mV lower
+    assert ideal(row_charge={"schematic": 2e-15, "drawn": 0.0}).reading(50e-9) == pytest.approx(base - 1e-3)
+    assert ideal(row_charge={"schematic": 2e-15, "drawn": 0.0}).reading(50e-9, "drawn") == pytest.approx(base)
+    # INT falls at 0.25 V/us at 50 nA, so a 10 ns lag adds 2.5 mV of signal
+    assert ideal(follower_lag=10e-9).reading(50e-9) == pytest.approx(base - 2.5e-3)
+    assert ideal(chain=(0.9, 0.0, 0.0)).reading(50e-9) == pytest.approx(0.72 - 0.45)
+    # A slope of 0.01 per e-fold lowers the gain at 5 nA by 2.3%, and 0.5 nA lost in the shunt by 10%
+    assert ideal(mirror_slope=0.01).gain(5e-9) == pytest.approx(10 * (1 + 0.01 * np.log(0.1)))
+    assert ideal(shunt_current=0.5e-9).gain(5e-9) == pytest.approx(9.0)
+    assert ideal(shunt_current=0.5e-9).gain(50e-9) == pytest.approx(9.9)
+    # 1 pC on 2 pF is 0.5 V at a constant capacitance, and 0.4881 V where it grows by 10% a volt
+    assert ideal(capacitance_coefficient=0.1).int_step(50e-9) == pytest.approx(2 * 0.5 / (1 + np.sqrt(1.1)))
+    assert ideal(chain=(1.0, 0.1, 0.0)).transfer(0.5) == pytest.approx(0.525)
+
+
+def test_a_thousand_to_one_is_sixty_decibels():
+    full_scale = 50e-9 * 2e-6 / 1.602176634e-19
+    assert ideal(noise_electrons=full_scale / 1000).dynamic_range_db() == pytest.approx(60, abs=1e-9)
+    with pytest.raises(ValueError, match="noise floor"):
+        ideal().dynamic_range_db()
+
+
+# Fits
+
+def test_the_fits_recover_a_known_model():
+    truth = realistic()
+    charges = truth.column_charge(FIT_CURRENTS)
+    gain, slope, shunt = fit_mirror(FIT_CURRENTS, charges)
+    assert (gain, slope, shunt) == pytest.approx((9.976, -0.0004, 0.24e-9), rel=1e-5)
+
+    steps = truth.int_step(FIT_CURRENTS, "schematic")
+    capacitance, coefficient, charge = fit_integration(charges, steps)
+    assert capacitance == pytest.approx(2.12e-12, rel=1e-9)
+    assert coefficient == pytest.approx(0.017, rel=1e-6)
+    assert charge == pytest.approx(1.7e-15, rel=1e-6)
+    drawn = truth.int_step(FIT_CURRENTS, "drawn")
+    assert row_charge(capacitance, coefficient, charges, drawn) == pytest.approx(4.3e-15, rel=1e-6)
+
+    levels = np.linspace(0, 0.6, 8)
+    dark, chain = fit_chain(levels, truth.dark_level - truth.transfer(levels))
+    assert dark == pytest.approx(0.724, abs=1e-9)
+    assert chain == pytest.approx((0.955, 0.009, -0.014), abs=1e-7)
+
+    start = ideal(mirror_gain=gain, mirror_slope=slope, shunt_current=shunt, capacitance=capacitance,
+                  capacitance_coefficient=coefficient, row_charge=truth.row_charge, dark_level=dark, chain=chain)
+    holds = truth.reading(FIT_CURRENTS)
+    assert fit_lag(start, FIT_CURRENTS, steps, holds) == pytest.approx(8e-9, rel=1e-4)
+
+
+class SyntheticBench:
+    """Block runs of a known model, as model_bench.Bench hands them to the fit."""
+
+    def __init__(self, truth):
+        self.truth = truth
+        self.starts = [(2.0, 0.0)]
+
+    def mirror(self):
+        rows = {"currents": FIT_CURRENTS, "charges": self.truth.column_charge(FIT_CURRENTS)}
+        for kind in ("schematic", "drawn"):
+            rows[f"{kind}_steps"] = self.truth.int_step(FIT_CURRENTS, kind)
+            rows[f"{kind}_holds"] = self.truth.reading(FIT_CURRENTS, kind)
+        return rows
+
+    def chain(self):
+        levels = np.linspace(0, 0.6, 8)
+        return levels, self.truth.dark_level - self.truth.transfer(levels), self.truth.clamp_step
+
+    def noise(self, gain, capacitance):
+        return 300.0, 500.0, 583.1
+
+
+def test_the_bench_fit_returns_the_model_that_made_its_runs():
+    truth = realistic()
+    found, _, noise = model_bench.fit(SyntheticBench(truth))
+    currents = np.linspace(5e-9, 50e-9, 10)
+    assert np.max(np.abs(found.reading(currents, "drawn") - truth.reading(currents, "drawn"))) < 1e-6
+    assert found.follower_lag == pytest.approx(8e-9, rel=1e-3)
+    assert found.noise_electrons == noise[2]
+
+
+# Agreement with the transistors
+
+CURRENTS = np.array([5, 50, 9.5, 45.5, 16.5, 39, 25, 30.5]) * 1e-9
+KINDS = ("drawn", "schematic") * 4
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_larger_of_two_unequal_misses_wins_in_either_order(order):
+    model = ideal()
+    readings = model.reading(CURRENTS)
+    readings[0] += 2e-3 * order
+    readings[5] -= 3e-3 * order
+    error, full_scale, differences = agreement(model, CURRENTS, KINDS, readings)
+    flipped, _, _ = agreement(model, CURRENTS[::-1], KINDS[::-1], readings[::-1])
+    assert error == pytest.approx(flipped, rel=1e-12)
+    assert error == pytest.approx(100 * 3e-3 / full_scale, rel=1e-9)
+    assert differences[5] == pytest.approx(3e-3 * order)
+    assert 0.49 < full_scale < 0.51
+
+
+def test_the_share_is_of_the_transistors_full_scale():
+    model = ideal()
+    # Transistors with half the model's gain: 50 nA reads 0.25 V under the dark level, not 0.5 V
+    readings = 0.72 - 0.5 * (0.72 - model.reading(CURRENTS))
+    error, full_scale, _ = agreement(model, CURRENTS, KINDS, readings)
+    assert full_scale == pytest.approx(0.25)
+    assert error == pytest.approx(100 * 0.25 / 0.25)
+
+
+def test_a_reading_without_its_pixel_kind_fails():
+    with pytest.raises(ValueError, match="pixel kind"):
+        agreement(ideal(), CURRENTS, KINDS[:-1], ideal().reading(CURRENTS))
+    with pytest.raises(ValueError, match="pixel kind"):
+        agreement(ideal(), CURRENTS, ("drawn", "extracted") * 4, ideal().reading(CURRENTS))
+
+
+def test_a_bent_chain_shows_as_nonlinearity():
+    currents = np.linspace(5e-9, 50e-9, 46)
+    _, full_scale, inl, _ = linearity(ideal(), currents)
+    assert full_scale == pytest.approx(0.5)
+    assert inl == pytest.approx(0, abs=1e-9)
+    _, _, bent, _ = linearity(ideal(chain=(1.0, 0.1, 0.0)), currents)
+    assert 0.5 < bent < 2
+
+
+# Logs and decks
+
+def test_a_chain_log_gives_its_rows():
+    text = (CASES / "model_chain.log").read_text()
+    model_bench.check_log(text, "case")
+    values = model_bench.read_figures(text, "chain_")
+    assert values["chain_hold1"] == [0.642966]
+    assert values["chain_start_error_mv"] == [1.8044]
+
+
+def test_a_failed_measure_fails_the_run():
+    with pytest.raises(model_bench.SimulationError, match="out of interval"):
+        model_bench.check_log((CASES / "model_failed_measure.log").read_text(), "case")
+
+
+@pytest.mark.parametrize("line", ["Warning : voltage source vrst has non-increasing PWL time points.",
+                                  "Error: no such vector v(xcore.xintegrator_int)",
+                                  "doAnalyses: TRAN:  Timestep too small; time = 3e-06"])
+def test_any_ngspice_complaint_fails_the_run(line):
+    with pytest.raises(model_bench.SimulationError):
+        model_bench.check_log(f"Circuit: model\n{line}\nmirror_charge0 = 1e-13\n", "case")
+
+
+def test_a_garbled_or_missing_figure_fails():
+    with pytest.raises(model_bench.SimulationError, match="not a number"):
+        model_bench.read_figures("chain_hold0 = 0.7x2\n", "chain_")
+    with pytest.raises(model_bench.SimulationError, match="nan"):
+        model_bench.read_figures("chain_hold0 = nan\n", "chain_")
+    with pytest.raises(model_bench.SimulationError, match="no chain_"):
+        model_bench.read_figures("mirror_hold0 = 0.7\n", "chain_")
+    values = model_bench.read_figures((CASES / "model_chain.log").read_text(), "chain_")
+    del values["chain_hold2"]
+    with pytest.raises(ValueError, match="chain_hold2"):
+        model_bench.series(values, "chain_hold", 3)
+
+
+def test_a_deck_field_left_empty_fails(tmp_path):
+    template = tmp_path / "deck.sp"
+    template.write_text('Title\n.include "@HEADER@"\n.include "@NETLIST@"\n')
+    with pytest.raises(model_bench.SimulationError, match="NETLIST"):
+        model_bench.render(template, {"HEADER": "/x/header.spice"})
+
+
+def test_the_chain_sources_move_forward_in_time():
+    sources = model_bench.chain_sources(model_bench.CHAIN_STEPS)
+    for key in ("VRST_PWL", "RESET_PWL", "SAMPLE_PWL"):
+        times = [float(value) for value in re.findall(r"(\S+)n \S+", sources[key])]
+        assert all(later > earlier for earlier, later in zip(times, times[1:])), key
+    assert sources["ROWS"] == len(model_bench.CHAIN_STEPS)
+
+
+def test_a_saved_model_round_trips_and_a_missing_term_fails(tmp_path):
+    saved = realistic().to_dict()
+    again = Model.from_dict(json.loads(json.dumps(saved)))
+    assert again.reading(20e-9, "drawn") == pytest.approx(realistic().reading(20e-9, "drawn"))
+    del saved["capacitance"]
+    with pytest.raises(TypeError):
+        Model.from_dict(saved)
+    saved = realistic().to_dict() | {"row_charge": {"schematic": 1e-15}}
+    with pytest.raises(ValueError, match="row charges"):
+        Model.from_dict(saved)
+
+
+class SpectraBench(model_bench.Bench):
+    """The noise run's files written by hand: white current noise into a 2 pF INT, a white chain."""
+
+    def __init__(self, folder):
+        folder.mkdir(exist_ok=True)
+        for name in ("header.spice", "cells.spice"):
+            (folder / name).write_text("* stand-in\n")
+        super().__init__(folder, folder / "header.spice", folder / "cells.spice", log=lambda line: None)
+
+    def run(self, name, extra, prefix, folder=None):
+        folder.mkdir()
+        freq = np.geomspace(1, 1e10, 201)
+        impedance = 1 / (2j * np.pi * freq * 2e-12)
+        white = np.full_like(freq, 1e-8)
+        np.savetxt(folder / "pixel_noise.txt", np.column_stack([freq, 3e-14 * np.abs(impedance)]))
+        np.savetxt(folder / "pixel_node.txt", np.column_stack([freq, impedance.real, impedance.imag]))
+        np.savetxt(folder / "chain_sample.txt", np.column_stack([freq, white / np.sqrt(1 + (freq / 1e7) ** 2)]))
+        np.savetxt(folder / "chain_clamp.txt", np.column_stack([freq, white / np.sqrt(1 + (freq / 1e8) ** 2)]))
+        unit = np.ones_like(freq)
+        zero = np.zeros_like(freq)
+        np.savetxt(folder / "chain_gain.txt", np.column_stack([freq, unit, zero, freq, unit, zero, freq, 0.9 * unit, zero]))
+
+
+def test_the_noise_is_referred_by_the_fitted_gain_and_capacitance(tmp_path):
+    bench = SpectraBench(tmp_path / "run")
+    pixel, chain, total = bench.noise(9.9, 2.2e-12)
+    plain = model_bench.noise_figures(tmp_path / "run" / "model_noise")
+    assert pixel == pytest.approx(plain[0] * 10 / 9.9, rel=1e-9)
+    assert chain == pytest.approx(plain[1] * 10 / 9.9 * 1.1, rel=1e-6)
+    assert total == pytest.approx(np.hypot(pixel, chain))

@@ -1,0 +1,222 @@
+"""Results tables and plots of the datasheet and the README, from sign-off's own run folders."""
+
+import argparse
+import csv
+import json
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tools"))
+
+from plot_frame import main as plot_frame  # noqa: E402
+from readout.noise_post import MIRROR_GAIN, _phasors, _spectrum  # noqa: E402
+
+START = ".. results start"
+END = ".. results end"
+README_START = "<!-- results start: written by tools/datasheet.py -->"
+README_END = "<!-- results end -->"
+
+
+# Specification rows
+def rows(config):
+    """Every [[spec]] row of a configuration and the files it includes, in order."""
+    data = tomllib.loads((ROOT / config).read_text())
+    found = []
+    for name in [data["include"]] if isinstance(data.get("include"), str) else data.get("include", []):
+        found += rows(name)
+    return found + data.get("spec", [])
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    parts = ([f"at least {row['min']:g}"] if "min" in row else []) + ([f"at most {row['max']:g}"] if "max" in row else [])
+    return " and ".join(parts) + unit
+
+
+# Figures of a run
+def values(folder):
+    """row name -> [(where, value)] from a run's spec/values.csv."""
+    path = Path(folder) / "spec" / "values.csv"
+    table = {}
+    with path.open() as handle:
+        for record in csv.DictReader(handle):
+            try:
+                table.setdefault(record["row"], []).append((record["where"], float(record["value"])))
+            except (KeyError, ValueError):
+                raise ValueError(f"{path}: an unreadable line {record}") from None
+    return table
+
+
+def statuses(folder):
+    """row name -> pass, fail or pending, from a run's report.json."""
+    spec = json.loads((Path(folder) / "report.json").read_text())["checks"]["spec"]
+    found = {item["name"]: ("pending" if item.get("pending") else item["status"]) for item in spec["items"]}
+    # A stretch row gates nothing, so signoff gives its verdict only as a note.
+    for name, verdict in re.findall(r"^stretch row (\w+), ([^:]+):", "\n".join(spec.get("notes", [])), re.M):
+        found[name] = "pass" if verdict.startswith("met") else verdict
+    return found
+
+
+def netlist(folder, bench):
+    """What a bench simulated, read from the cells that signoff handed its runs."""
+    runs = sorted((Path(folder) / "spec" / bench).glob("*/cells.spice"))
+    if not runs:
+        return None
+    text = "".join(path.read_text() for path in runs)
+    return "extracted core" if "extracted by Magic" in text else "schematic"
+
+
+def worst(row, found):
+    """The figure nearest its limit, and its margin (negative when the limit is missed)."""
+    if not found:
+        raise ValueError(f"row {row['name']} has no figure")
+    margins = []
+    for where, value in found:
+        if "min" in row:
+            margins.append((value - row["min"], where, value))
+        if "max" in row:
+            margins.append((row["max"] - value, where, value))
+    margin, where, value = min(margins)
+    return value, where, margin
+
+
+def figure(value, unit=""):
+    text = f"{value:.3g}" if abs(value) < 1000 else f"{value:.0f}"
+    return f"{text} {unit}".strip()
+
+
+def at_typical(found):
+    return [(where, value) for where, value in found if re.match(r"tt(\s|$)", where) and "samples" not in where]
+
+
+# Table
+def table(config, run, schematic, label, schematic_label):
+    runs = {**values(run)}
+    status = statuses(run)
+    plain = {}
+    for folder in schematic:
+        plain |= values(folder)
+    lines = []
+    for row in rows(config):
+        name, unit = row["name"], row.get("unit", "")
+        bench = row["figure"].split(".")[0]
+        found = runs.get(name, [])
+        drawn = netlist(run, bench)
+        entry = {"row": name, "about": row.get("about", ""), "limit": limit_text(row), "stretch": row.get("stretch", False),
+                 "status": status.get(name, "not run")}
+        if not found:
+            entry |= {"typical": "none", "extracted": "none", "worst": "none", "where": "", "mismatch": "", "margin": "",
+                      "source": "not measured"}
+            lines.append(entry)
+            continue
+
+        value, where, margin = worst(row, found)
+        entry |= {"worst": figure(value, unit), "where": where, "margin": figure(margin, unit)}
+        if row.get("samples"):
+            entry |= {"typical": "samples only", "extracted": "no drawn block",
+                      "mismatch": " to ".join(figure(v, unit) for _, v in found) + f" ({row['statistic']}, {row['samples']} samples)"}
+        else:
+            entry["mismatch"] = ""
+            typical = at_typical(found)
+            shown = figure(worst(row, typical)[0], unit) if typical else "not run at tt"
+            if bench == "model":
+                entry |= {"typical": "", "extracted": f"{shown} (model against the extracted core)"}
+            elif drawn == "extracted core" or bench == "core":
+                schematic_typical = at_typical(plain.get(name, []))
+                entry |= {"extracted": shown,
+                          "typical": figure(worst(row, schematic_typical)[0], unit) + f" ({schematic_label})" if schematic_typical else "not run"}
+            elif drawn is None:
+                entry |= {"typical": shown, "extracted": "logic, no netlist"}
+            else:
+                entry |= {"typical": shown, "extracted": "no drawn block"}
+        entry["source"] = {"model": "model", "sequencer": "Icarus", "sequencer_flow": "OpenROAD and OpenSTA"}.get(
+            bench, "extracted core" if drawn == "extracted core" or bench == "core" else "schematic")
+        lines.append(entry)
+    return lines
+
+
+def rst(lines, label):
+    head = ["Row", "Limit", "tt, schematic", "tt, extracted core", "Worst over corners", "Mismatch", "Margin", "Status"]
+    out = [START, "", f".. Generated by tools/datasheet.py from {label}; do not edit by hand.", "",
+           f"Every figure below is from {label}, unless a cell names another run. The worst figure is the one",
+           "nearest its limit over the corners and conditions that the row names, and the margin is its distance",
+           "from that limit.", "", ".. list-table::", "   :header-rows: 1", ""]
+    for k, title in enumerate(head):
+        out.append(f"   {'* -' if k == 0 else '  -'} {title}")
+    for entry in lines:
+        name = entry["row"] + (" (stretch)" if entry["stretch"] else "")
+        worst_text = f"{entry['worst']} ({entry['where']}, {entry['source']})" if entry["where"] else entry["worst"]
+        cells = [f"{name}: {entry['about']}", entry["limit"], entry["typical"], entry["extracted"], worst_text,
+                 entry["mismatch"], entry["margin"], {"pass": "met", "fail": "unmet"}.get(entry["status"], entry["status"])]
+        for k, cell in enumerate(cells):
+            out.append(f"   {'* -' if k == 0 else '  -'} {cell}".rstrip())
+    return "\n".join(out + ["", END])
+
+
+def markdown(lines, label):
+    out = [README_START, "", f"Generated by tools/datasheet.py from {label}.", "",
+           "| Specification row | Limit | Worst figure | Where | Netlist | Status |", "|---|---|---|---|---|---|"]
+    for entry in lines:
+        name = entry["row"] + (", stretch" if entry["stretch"] else "")
+        status = {"pass": "met", "fail": "unmet"}.get(entry["status"], entry["status"])
+        out.append(f"| {entry['about']} ({name}) | {entry['limit']} | {entry['worst']} | {entry['where']} | {entry['source']} | {status} |")
+    return "\n".join(out + ["", README_END])
+
+
+def replace(path, start, end, text):
+    old = path.read_text()
+    if old.count(start) != 1 or old.count(end) != 1:
+        raise ValueError(f"{path} needs exactly one '{start}' and one '{end}'")
+    head, rest = old.split(start)
+    path.write_text(head + text + rest.split(end)[1])
+
+
+# Plots
+def plot_noise(folder, picture):
+    """Input-referred current noise at the detector, and the chain's noise at the sampler."""
+    freq, density = _spectrum(folder / "pixel_noise.txt")
+    _, (impedance,) = _phasors(folder / "pixel_node.txt", 1)
+    current = np.sqrt(density) / np.abs(impedance) / MIRROR_GAIN
+    sample_freq, sample = _spectrum(folder / "chain_sample.txt")
+    figure_, (left, right) = plt.subplots(1, 2, figsize=(8, 3), dpi=100)
+    left.loglog(freq, current * 1e15, linewidth=1)
+    left.set(xlabel="frequency (Hz)", ylabel="fA/sqrt(Hz)", title="Pixel at 50 nA, at the detector")
+    right.loglog(sample_freq, np.sqrt(sample) * 1e9, linewidth=1)
+    right.set(xlabel="frequency (Hz)", ylabel="nV/sqrt(Hz)", title="Chain, at the sampler")
+    for axis in (left, right):
+        axis.grid(alpha=0.3, which="both")
+    figure_.tight_layout()
+    figure_.savefig(picture)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", required=True, help="signoff's folder of the readout configuration's run")
+    parser.add_argument("--core", required=True, help="signoff's folder of the core configuration's run")
+    parser.add_argument("--schematic", nargs="+", required=True, help="signoff sim folders of the schematic runs at tt")
+    parser.add_argument("--label", required=True, help="the run that made the figures, as the docs name it")
+    parser.add_argument("--schematic-label", required=True, help="the schematic runs, as the docs name them")
+    options = parser.parse_args(argv)
+
+    run, core = Path(options.run), Path(options.core)
+    lines = table("signoff/readout.toml", run, options.schematic, options.label, options.schematic_label)
+    lines += table("signoff/core.toml", core, options.schematic, options.label, options.schematic_label)
+    replace(ROOT / "doc/datasheet.rst", START, END, rst(lines, options.label))
+    replace(ROOT / "README.md", README_START, README_END, markdown(lines, options.label))
+
+    plot_frame(run / "spec/frame/tt/frame_wave.txt", ROOT / "doc/frame.png")
+    plot_noise(run / "spec/noise/tt", ROOT / "doc/noise.png")
+
+
+if __name__ == "__main__":
+    main()
