@@ -60,7 +60,7 @@ Block diagram
      - row timing at 40 MHz, 100 cycles a row, 16 rows a frame
 
 The core (column half, four pixels and the integrator) is drawn by tools/draw_core.py. It measures 80 by
-200 um. The other twelve pixels, the CDS stage, the output buffer and the bias block are schematics.
+200 um (column_core.area_um2 = 16070 in the core configuration's part of the CI run of commit 43c63e2). The other twelve pixels, the CDS stage, the output buffer and the bias block are schematics.
 
 Pins
 ----
