@@ -5,7 +5,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 
-from datasheet import limit_text, values, worst  # noqa: E402
+from datasheet import by_corner, corner_cell, limit_text, values, worst  # noqa: E402
 
 CEILING = {"name": "settling", "max": 2, "unit": "mV"}
 FLOOR = {"name": "loop_stability", "min": 45, "unit": "deg"}
@@ -60,3 +60,31 @@ def test_a_garbled_value_fails(tmp_path):
 def test_a_missing_table_fails(tmp_path):
     with pytest.raises(OSError):
         values(tmp_path)
+
+
+def _run(tmp_path, lines):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(line + "\n" for line in lines))
+    return tmp_path
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_each_corner_shows_its_own_worst_in_either_order(tmp_path, order):
+    lines = ["loop_stability,ss_cold vcom=0.7,52.0,deg,schematic", "loop_stability,ss_cold vcom=1.0,47.5,deg,schematic",
+             "loop_stability,tt vcom=1.0,55.0,deg,schematic", "loop_stability,ff_hot vcom=0.7,58.0,deg,schematic"]
+    found = dict((row["name"], cells) for row, cells in by_corner("signoff/readout.toml", _run(tmp_path, lines[::order])))
+    assert found["loop_stability"]["ss_cold"] == (47.5, "ss_cold vcom=1.0")
+    assert found["loop_stability"]["tt"] == (55.0, "tt vcom=1.0")
+    assert found["loop_stability"]["ff_hot"] == (58.0, "ff_hot vcom=0.7")
+
+
+def test_a_corner_that_was_not_run_says_so(tmp_path):
+    lines = ["loop_stability,tt vcom=1.0,55.0,deg,schematic"]
+    found = dict((row["name"], cells) for row, cells in by_corner("signoff/readout.toml", _run(tmp_path, lines)))
+    assert found["loop_stability"]["ss_cold"] is None
+    assert corner_cell(FLOOR, None) == "not run"
+
+
+def test_a_corner_cell_keeps_its_condition():
+    assert corner_cell(FLOOR, (47.5, "ss_cold vcom=1.0")) == "47.5 deg (vcom=1.0)"
+    assert corner_cell(CEILING, (0.04, "tt")) == "0.04 mV"
