@@ -444,12 +444,17 @@ def draw_column_half(layout):
 
 # Integrator
 
-INTEGRATOR_HEIGHT = 56.0
+INTEGRATOR_HEIGHT = 66.7
 ROW_Y = 38.0
-# The integrator's lines, one met2 track each above the device row
-LINES = ["VBN", "SFOUT", "DUMP", "VISO", "COL", "INT", "GATE", "EXT", "CAP4P", "CAP4P_B", "ISO", "ISO_B", "VRST",
-         "RESET_B"]
+# The integrator's lines, one met2 track each between its two device rows: first those of the lower row
+# alone, then those that both rows reach, then those of the upper row alone. Two VSS lines keep RESET_B
+# off the bias lines and the gate drive's switched lines off the upper row and pixel 0 above it.
+LINES = ["SFOUT", "DUMP", "INT", "EXT", "CAP4P", "CAP4P_B", "VRST", "RESET_B", "VSS_RESET", "VBN", "VISO", "COL",
+         "GATE", "VCOLH", "HOLD", "OFF_B", "OFF", "ON_D", "ON_B", "ON", "ISO_B", "ISO", "VSS_UPPER"]
 LINE_Y = {name: snap(47.2 + 0.6 * k) for k, name in enumerate(LINES)}
+# The upper row faces its lines, gates down, with VDD on met2 above it
+UPPER_Y = snap(LINE_Y["VSS_UPPER"] + 0.9)
+UPPER_VDD_Y = snap(UPPER_Y + 4.35)
 INTEGRATOR_PORTS = ["SFOUT", "VISO", "ISO", "VRST", "RESET_B", "CAP4P"]
 
 
@@ -471,18 +476,20 @@ class Lines:
         self.drops = {name: [] for name in rows}
 
     def strip(self, name, strip):
-        """Runs a met1 strip up to its line."""
+        """Runs a met1 strip up or down to its line."""
         centre = (strip.left + strip.right) / 2
-        self.block.box("met1", strip.left, strip.bottom, strip.right, self.rows[name] + 0.15)
+        line = self.rows[name]
+        self.block.box("met1", strip.left, min(strip.bottom, line - 0.15), strip.right, max(strip.top, line + 0.15))
         self.drop(name, centre)
 
     def gate(self, name, device, x):
-        """Takes a gate out on li to x, then up on met1 to its line."""
+        """Takes a gate out on li to x, then up or down on met1 to its line."""
         gate = device.gate
         centre = (gate.bottom + gate.top) / 2
+        line = self.rows[name]
         self.block.box("li", min(x - 0.165, gate.left), gate.bottom, max(x + 0.165, gate.right), gate.top)
         via(self.block, 0, x, centre)
-        self.block.box("met1", x - 0.145, centre - 0.145, x + 0.145, self.rows[name] + 0.15)
+        self.block.box("met1", x - 0.145, min(centre - 0.145, line - 0.15), x + 0.145, max(centre + 0.145, line + 0.15))
         self.drop(name, x)
 
     def drop(self, name, x):
@@ -556,11 +563,9 @@ def draw_integrator(layout):
 
     # Single devices: (x, w, l, lvt, gate, source, drain); a source on VSS or VDD runs down to its tap
     nmos = [(36.5, 4, 1, True, "GATE", "COL", "INT"), (39.5, 2, 0.15, False, "CAP4P", "EXT", "INT"),
-            (41.5, 1, 0.15, True, "ISO", "GATE", "VISO"), (43.5, 0.42, 0.15, False, "ISO_B", "VSS", "GATE"),
-            (45.5, 0.42, 0.15, False, "ISO", "VSS", "ISO_B"), (47.5, 0.42, 0.15, False, "CAP4P", "VSS", "CAP4P_B")]
+            (47.5, 0.42, 0.15, False, "CAP4P", "VSS", "CAP4P_B")]
     pmos = [(51.0, 8, 0.15, False, "RESET_B", "VRST", "INT"), (53.0, 4, 0.15, False, "CAP4P_B", "EXT", "INT"),
-            (55.0, 0.84, 0.15, False, "CAP4P", "VRST", "EXT"), (57.0, 1, 0.35, True, "ISO_B", "GATE", "VISO"),
-            (59.0, 0.84, 0.15, False, "ISO", "VDD", "ISO_B"), (61.0, 0.84, 0.15, False, "CAP4P", "VDD", "CAP4P_B")]
+            (55.0, 4, 0.15, False, "CAP4P", "VRST", "EXT"), (61.0, 0.84, 0.15, False, "CAP4P", "VDD", "CAP4P_B")]
     integrator.box("nwell", 50.0, 35.7, 62.5, 46.3)
     tap(integrator, 50.5, 36.0, 62.0, 36.41, pmos_body=True)
     integrator.box("met1", 50.64, 36.2, 50.96, vdd_y)
@@ -576,9 +581,76 @@ def draw_integrator(layout):
             else:
                 lines.strip(source, strip)
 
-    # Ports on the left edge, buses on the right
+
+    # Upper row: COL holder and the Miso gate drive
+    top = INTEGRATOR_HEIGHT - 0.3
+    integrator.wire("met2", 2.0, UPPER_VDD_Y, BUS["VDD"], UPPER_VDD_Y, 0.3)
+    via(integrator, 2, BUS["VDD"], UPPER_VDD_Y)
+
+    def to_rail(strip, net):
+        """A source on VSS runs up to the ring, one on VDD up to the met2 rail."""
+        if net == "VSS":
+            integrator.box("met1", strip.left, strip.bottom, strip.right, top)
+        else:
+            integrator.box("met1", strip.left, strip.bottom, strip.right, UPPER_VDD_Y + 0.15)
+            via(integrator, 1, (strip.left + strip.right) / 2, UPPER_VDD_Y)
+
+    # VCOLH replica, drains on the VCOLH bar towards the lines, sources on the VDD bar above
+    replica = mos(integrator, 2.0, UPPER_Y, 4, 1, fingers=20, lvt=True, flip=True, source_bar=True, drain_bar=True)
+    for strip in replica.source[::2]:
+        via(integrator, 1, (strip.left + strip.right) / 2, UPPER_VDD_Y)
+    strip = replica.drain[len(replica.drain) // 2]
+    lines.strip("VCOLH", integrator.box("met1", strip.left, replica.drain_bar.bottom, strip.right,
+                                        replica.drain_bar.top))
+    lines.gate("VISO", replica, 1.6)
+    sink = mos(integrator, 29.0, UPPER_Y, 4, 1, flip=True)
+    lines.gate("VBN", sink, 28.6)
+    lines.strip("VCOLH", sink.drain[0])
+    to_rail(sink.source[0], "VSS")
+
+    # Single devices: (x, w, l, lvt, gate, source, drain); a gate is taken out on its left unless its x is
+    # negative. Each series pair of the NOR gates meets on a met1 bridge (ON_MID, OFF_MID).
+    nmos = [(31.6, 0.42, 0.15, True, "HOLD", "VCOLH", "COL"),
+            (33.4, 0.42, 0.15, False, "ISO", "VSS", "ISO_B"),
+            (34.9, 0.42, 0.15, False, "ISO_B", "VSS", "ON"), (36.4, 0.42, 0.15, False, "HOLD", "VSS", "ON"),
+            (37.9, 0.42, 0.15, False, "ISO", "VSS", "OFF"), (39.4, 0.42, 0.15, False, "ON_D", "VSS", "OFF"),
+            (40.9, 0.42, 0.15, False, "ON", "VSS", "ON_B"), (42.4, 0.42, 0.15, False, "ON_B", "VSS", "ON_D"),
+            (43.9, 0.42, 0.15, False, "OFF", "VSS", "OFF_B"), (45.4, 0.42, 0.15, False, "OFF_B", "VSS", "HOLD"),
+            (46.9, 0.42, 0.15, False, "OFF", "VSS", "GATE"), (48.4, 1, 0.15, True, "ON", "GATE", "VISO")]
+    pmos = [(50.6, 1, 0.35, True, "ON_B", "GATE", "VISO"),
+            (52.3, 0.84, 0.15, False, "ISO", "VDD", "ISO_B"),
+            (53.8, 1.26, 0.15, False, "HOLD", "VDD", "ON_MID"), (-54.8, 1.26, 0.15, False, "ISO_B", "ON_MID", "ON"),
+            (56.9, 1.26, 0.15, False, "ON_D", "VDD", "OFF_MID"), (-57.9, 1.26, 0.15, False, "ISO", "OFF_MID", "OFF"),
+            (60.0, 0.84, 0.15, False, "ON", "VDD", "ON_B"), (61.5, 0.84, 0.15, False, "ON_B", "VDD", "ON_D"),
+            (63.0, 0.84, 0.15, False, "OFF", "VDD", "OFF_B"), (64.5, 0.84, 0.15, False, "OFF_B", "VDD", "HOLD")]
+    well_left, well_right, tap_y = 49.9, 65.8, snap(UPPER_Y + 1.71)
+    integrator.box("nwell", well_left, UPPER_Y - 0.3, well_right, tap_y + 0.59)
+    tap(integrator, well_left + 0.3, tap_y, well_right - 0.3, tap_y + 0.41, pmos_body=True)
+    bridges = {}
+    for is_pmos, devices in ((False, nmos), (True, pmos)):
+        for x, w, l, lvt, gate, source, drain in devices:
+            device = mos(integrator, abs(x), UPPER_Y, w, l, pmos=is_pmos, lvt=lvt, flip=True)
+            lines.gate(gate, device, x - 0.4 if x > 0 else device.diff.right + 0.4)
+            for net, strip in ((source, device.source[0]), (drain, device.drain[0])):
+                if net in ("VSS", "VDD"):
+                    to_rail(strip, net)
+                elif net.endswith("_MID"):
+                    bridges.setdefault(net, []).append((device, strip))
+                else:
+                    lines.strip(net, strip)
+    # One implant over each pair, since its devices sit closer than the implant spacing
+    for (left, first), (right, second) in bridges.values():
+        integrator.box("met1", first.left, max(first.bottom, second.bottom), second.right, min(first.top, second.top))
+        integrator.box("psdm", left.diff.left - 0.125, left.diff.bottom - 0.125, right.diff.right + 0.125,
+                       right.diff.top + 0.125)
+
+    # Ports on the left edge, buses on the right, VSS lines tied at both ends
     for name in INTEGRATOR_PORTS:
         lines.reach(name, 0.2)
+    for name in ("VSS_RESET", "VSS_UPPER"):
+        lines.drop(name, 0.205)
+        lines.reach(name, BUS["VSS"] + 0.2)
+        via(integrator, 2, BUS["VSS"] + 0.2, LINE_Y[name])
     for name in ("VBN", "DUMP", "COL"):
         lines.reach(name, BUS[name])
         via(integrator, 2, BUS[name], LINE_Y[name])
