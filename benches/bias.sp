@@ -15,7 +15,7 @@ Vrst vrst_src 0 1.4
 * ROW and ISO high for 2075 ns from each row start, RESET_B low for the first 50 ns
 Vddd vddd 0 {vdd}
 Vrow row_src 0 pulse(0 {vdd} 1u 1n 1n 2074n 2.5u)
-Viso iso_src 0 pulse({vdd} 0 3075n 1n 1n 424n 2.5u)
+Viso iso_src 0 pulse(0 {vdd} 1u 1n 1n 2074n 2.5u)
 Vreset reset_src 0 pulse(0 {vdd} 1050n 1n 1n 2449n 2.5u)
 Xrow row_src row vddd 0 drive
 Xrow_b row_src row_b vddd 0 drive_b

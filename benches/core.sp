@@ -67,10 +67,12 @@ Vidle idle_level 0 0
 Xidle idle_level ROW_IDLE VDDD 0 drive
 Xidle_b idle_level ROW_B_IDLE VDDD 0 drive_b
 
-* Column controls at the row timing; the reset state holds RESET, CLAMP, ISO and SAMPLE asserted
+* Column controls at the row timing; the reset state holds RESET, CLAMP and SAMPLE asserted and ISO low
 Vreset reset_level 0 pulse(0 {vdd} {t0+50e-9} 1n 1n 2449n {row})
-Vclampctl clamp_level 0 pulse({vdd} 0 {t0+75e-9} 1n 1n 2424n {row})
-Viso iso_level 0 pulse({vdd} 0 {t0+2075e-9} 1n 1n 424n {row})
+* CLAMP is asserted from 25 to 75 ns of each row, and through the reset state by a second source in series
+Vclampreset clamp_level clamp_rows pwl(0 {vdd} {t0} {vdd} {t0+1n} 0)
+Vclampctl clamp_rows 0 pulse(0 {vdd} {t0+25n} 1n 1n 49n {row})
+Viso iso_level 0 pulse(0 {vdd} {t0} 1n 1n 2074n {row})
 Vdisch disch_level 0 pulse(0 {vdd} {t0+2075e-9} 1n 1n 24n {row})
 Vsample sample_level 0 pwl(0 {vdd} {t0} {vdd} {t0+1e-9} 0
 + {t0+2075e-9} 0 {t0+2076e-9} {vdd} {t0+2475e-9} {vdd} {t0+2476e-9} 0

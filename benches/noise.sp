@@ -54,7 +54,7 @@ Cw_comg COMG 0 100f
 Cw_vnw VNW 0 100f
 
 * Readout chain while the sampler is on: row closed, INT frozen, clamp open
-* Every row is on the dump, so COL_S floats on the select switches' and Miso's leakage as it does in the
+* Every row is on the dump and ISO is low, so the COL holder keeps COL_S at its level as it does in the
 * column. The pixel just read carries 50 nA, the others the frame's mean of 27.5 nA.
 Ibias_s VDD IBIAS_S 1u
 Xbias_s IBIAS_S VBN_S VBP_S VCASC_S VISO_S VDD 0 bias

@@ -17,17 +17,16 @@ Aseq [clk_d rst_n_d] [row15_q row14_q row13_q row12_q row11_q row10_q row9_q row
 
 * The co-simulation first runs at the first time step, so all its outputs read 0 at the
 * operating point. rst_n therefore also forces the reset levels here, as the flops' asynchronous
-* set would, which keeps RESET, CLAMP, ISO and SAMPLE asserted through the operating point.
+* set would, which keeps RESET, CLAMP and SAMPLE asserted through the operating point.
 Aforce_reset [reset_q ~rst_n_d] reset_d reset_force
 Aforce_clamp [clamp_q ~rst_n_d] clamp_d reset_force
-Aforce_iso [iso_q ~rst_n_d] iso_d reset_force
 Aforce_sample [sample_q ~rst_n_d] sample_d reset_force
 .model reset_force d_or rise_delay=50p fall_delay=50p
 
 * Levels out
 Aout [row0_q row1_q row2_q row3_q row4_q row5_q row6_q row7_q
 + row8_q row9_q row10_q row11_q row12_q row13_q row14_q row15_q
-+ reset_d clamp_d iso_d discharge_q sample_d frame_q]
++ reset_d clamp_d iso_q discharge_q sample_d frame_q]
 + [%vd(row0_a VSS) %vd(row1_a VSS) %vd(row2_a VSS) %vd(row3_a VSS) %vd(row4_a VSS) %vd(row5_a VSS)
 + %vd(row6_a VSS) %vd(row7_a VSS) %vd(row8_a VSS) %vd(row9_a VSS) %vd(row10_a VSS) %vd(row11_a VSS)
 + %vd(row12_a VSS) %vd(row13_a VSS) %vd(row14_a VSS) %vd(row15_a VSS) %vd(reset_a VSS) %vd(clamp_a VSS)

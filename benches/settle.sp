@@ -80,10 +80,12 @@ Vrow1 row1_in 0 pwl(0 0 3500n 0 3501n {vdd} 5575n {vdd} 5576n 0)
 Vrow2_ac row2_ac 0 pwl(0 0 6000n 0 6001n {vdd} 8075n {vdd} 8076n 0)
 Vreset_ac reset_ac 0 pwl(0 {vdd} 1050n {vdd} 1051n 0 3500n 0 3501n {vdd} 3550n {vdd} 3551n 0 6000n 0 6001n {vdd} 6050n {vdd} 6051n 0)
 Vreset_b reset_b 0 pwl(0 {vdd} 1050n {vdd} 1051n 0 3500n 0 3501n {vdd} 3550n {vdd} 3551n 0)
-Vclamp_ac clamp_ac 0 pwl(0 {vdd} 1075n {vdd} 1076n 0 3500n 0 3501n {vdd} 3575n {vdd} 3576n 0 6000n 0 6001n {vdd} 6075n {vdd} 6076n 0)
-Vclamp_b clamp_b 0 pwl(0 {vdd} 1075n {vdd} 1076n 0 3500n 0 3501n {vdd} 3575n {vdd} 3576n 0)
-Viso_ac iso_ac 0 pwl(0 {vdd} 3075n {vdd} 3076n 0 3500n 0 3501n {vdd} 5575n {vdd} 5576n 0 6000n 0 6001n {vdd} 8075n {vdd} 8076n 0)
-Viso_b iso_b 0 pwl(0 {vdd} 3075n {vdd} 3076n 0 3500n 0 3501n {vdd} 5575n {vdd} 5576n 0)
+Vclamp_ac clamp_ac 0 pwl(0 {vdd} 1000n {vdd} 1001n 0 1025n 0 1026n {vdd} 1075n {vdd} 1076n 0 3525n 0 3526n {vdd} 3575n {vdd}
++ 3576n 0 6025n 0 6026n {vdd} 6075n {vdd} 6076n 0)
+Vclamp_b clamp_b 0 pwl(0 {vdd} 1000n {vdd} 1001n 0 1025n 0 1026n {vdd} 1075n {vdd} 1076n 0 3525n 0 3526n {vdd} 3575n {vdd}
++ 3576n 0)
+Viso_ac iso_ac 0 pwl(0 0 1000n 0 1001n {vdd} 3075n {vdd} 3076n 0 3500n 0 3501n {vdd} 5575n {vdd} 5576n 0 6000n 0 6001n {vdd} 8075n {vdd} 8076n 0)
+Viso_b iso_b 0 pwl(0 0 1000n 0 1001n {vdd} 3075n {vdd} 3076n 0 3500n 0 3501n {vdd} 5575n {vdd} 5576n 0)
 Vdisch_ac disch_ac 0 pwl(0 0 3075n 0 3076n {vdd} 3100n {vdd} 3101n 0 5575n 0 5576n {vdd} 5600n {vdd} 5601n 0 8075n 0 8076n {vdd} 8100n {vdd} 8101n 0)
 Vdisch_b disch_b 0 pwl(0 0 3075n 0 3076n {vdd} 3100n {vdd} 3101n 0 5575n 0 5576n {vdd} 5600n {vdd} 5601n 0)
 Vsample_a sample_a 0 pwl(0 {vdd} 1000n {vdd} 1001n 0 3075n 0 3076n {vdd} 3475n {vdd} 3476n 0 5575n 0 5576n {vdd} 5975n {vdd} 5976n 0 8075n 0 8076n {vdd} 8475n {vdd} 8476n 0)

@@ -50,15 +50,15 @@ module sequencer_tb;
         expected_row       = '0;
         expected_reset     = 1'b1;
         expected_clamp     = 1'b1;
-        expected_iso       = 1'b1;
+        expected_iso       = 1'b0;
         expected_discharge = 1'b0;
         expected_sample    = 1'b1;
         expected_frame     = 1'b0;
         running            = 1'b0;
     endtask
 
-    // The first row after a release starts from the levels held between rows, so SAMPLE, which the
-    // reset state holds high, falls at its cycle 0.
+    // The first row after a release starts from the levels held between rows, so SAMPLE and CLAMP, which
+    // the reset state holds high, fall at its cycle 0.
     task automatic advance();
         if (!running) begin
             running         = 1'b1;
@@ -77,9 +77,10 @@ module sequencer_tb;
                 expected_row   = 16'b1 << row_index;
                 expected_iso   = 1'b1;
                 expected_reset = 1'b1;
-                expected_clamp = 1'b1;
+                expected_clamp = 1'b0;
                 expected_frame = row_index == 0;
             end
+            1: expected_clamp = 1'b1;
             2: expected_reset = 1'b0;
             3: expected_clamp = 1'b0;
             83: begin

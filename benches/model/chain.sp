@@ -28,7 +28,9 @@ Rrst vrst_source VRST 1k
 Vreset reset_level 0 pwl(@RESET_PWL@)
 
 * Column controls at the row timing; the reset state holds CLAMP and SAMPLE asserted
-Vclampctl clamp_level 0 pulse({vdd} 0 {t0+75n} 1n 1n 2424n {row})
+* CLAMP is asserted from 25 to 75 ns of each row, and through the reset state by a second source in series
+Vclampreset clamp_level clamp_rows pwl(0 {vdd} {t0} {vdd} {t0+1n} 0)
+Vclampctl clamp_rows 0 pulse(0 {vdd} {t0+25n} 1n 1n 49n {row})
 Vdisch disch_level 0 pulse(0 {vdd} {t0+2075n} 1n 1n 24n {row})
 Vsample sample_level 0 pwl(@SAMPLE_PWL@)
 Vlow low_level 0 0

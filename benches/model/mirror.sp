@@ -21,14 +21,16 @@ Vibias ibias_supply 0 {vdd}
 Ibias ibias_supply ibias 1u
 
 * Row timing from t0
-* ROW and ISO high for 2075 ns from each row start, RESET_B low for the first 50 ns, CLAMP high for the first
+* ROW and ISO high for 2075 ns from each row start, RESET_B low for the first 50 ns, CLAMP high from 25 to
 * 75 ns, DISCH high for 25 ns and SAMPLE high for 400 ns from the end of integration
 Vrow0 row0_level 0 pwl(0 0 {t0} 0 {t0+1n} {vdd} {t0+2075n} {vdd} {t0+2076n} 0
 + {t0+2*row} 0 {t0+2*row+1n} {vdd} {t0+2*row+2075n} {vdd} {t0+2*row+2076n} 0)
 Vrow4 row4_level 0 pwl(0 0 {t0+row} 0 {t0+row+1n} {vdd} {t0+row+2075n} {vdd} {t0+row+2076n} 0)
-Viso iso_level 0 pulse({vdd} 0 {t0+2075n} 1n 1n 424n {row})
+Viso iso_level 0 pulse(0 {vdd} {t0} 1n 1n 2074n {row})
 Vreset reset_level 0 pulse(0 {vdd} {t0+50n} 1n 1n 2449n {row})
-Vclampctl clamp_level 0 pulse({vdd} 0 {t0+75n} 1n 1n 2424n {row})
+* CLAMP is asserted from 25 to 75 ns of each row, and through the reset state by a second source in series
+Vclampreset clamp_level clamp_rows pwl(0 {vdd} {t0} {vdd} {t0+1n} 0)
+Vclampctl clamp_rows 0 pulse(0 {vdd} {t0+25n} 1n 1n 49n {row})
 Vdisch disch_level 0 pulse(0 {vdd} {t0+2075n} 1n 1n 24n {row})
 Vsample sample_level 0 pwl(0 {vdd} {t0} {vdd} {t0+1n} 0
 + {t0+2075n} 0 {t0+2076n} {vdd} {t0+2475n} {vdd} {t0+2476n} 0
