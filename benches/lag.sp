@@ -83,10 +83,12 @@ Vrow0 row0_in 0 pwl(0 0 {t0} 0 {t0+1n} {vdd} {t0+2075n} {vdd} {t0+2076n} 0
 Vrow15 row15_in 0 pwl(0 0 {t0+row} 0 {t0+row+1n} {vdd} {t0+row+2075n} {vdd} {t0+row+2076n} 0)
 Vrow1 row1_in 0 pwl(0 0 {t0+3*row} 0 {t0+3*row+1n} {vdd} {t0+3*row+2075n} {vdd} {t0+3*row+2076n} 0)
 
-* Column controls; the reset state holds RESET, CLAMP, ISO and SAMPLE asserted, as the sequencer does
+* Column controls; the reset state holds RESET, CLAMP and SAMPLE asserted and ISO low, as the sequencer does
+* CLAMP is asserted from 25 to 75 ns of each row, and through the reset state by a second source in series
 Vreset reset_b_in 0 pulse(0 {vdd} {t0+50n} 1n 1n 2449n {row})
-Vclampctl clamp_in 0 pulse({vdd} 0 {t0+75n} 1n 1n 2424n {row})
-Viso iso_in 0 pulse({vdd} 0 {t0+2075n} 1n 1n 424n {row})
+Vclampreset clamp_in clamp_rows pwl(0 {vdd} {t0} {vdd} {t0+1n} 0)
+Vclampctl clamp_rows 0 pulse(0 {vdd} {t0+25n} 1n 1n 49n {row})
+Viso iso_in 0 pulse(0 {vdd} {t0} 1n 1n 2074n {row})
 Vdisch disch_in 0 pulse(0 {vdd} {t0+2075n} 1n 1n 24n {row})
 Vsample sample_in 0 pwl(0 {vdd} {t0} {vdd} {t0+1n} 0
 + {t0+2075n} 0 {t0+2076n} {vdd} {t0+2475n} {vdd} {t0+2476n} 0
@@ -150,11 +152,10 @@ foreach slot 0 1 2 3
   echo "reading_b$slot = $&held_b"
 end
 
-* VISO at each CLAMP fall against its level just before ISO rises, worst of rows 1 to 3 in both lanes
-* ISO stays high through the reset state into row 0, so row 0 has no rising edge of its own.
+* VISO at each CLAMP fall against its level just before ISO rises, worst of rows 0 to 3 in both lanes
 let worst_viso = 1e3
 let viso_error = 0
-foreach slot 1 2 3
+foreach slot 0 1 2 3
   let row_start = start + $slot*2.5u
   let edge = row_start + 20n
   foreach lane xa xb
