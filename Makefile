@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout layout-picture pytest signoff test frame linearity flow datasheet wrong-start clean
+.PHONY: all rtl layout layout-picture pytest signoff test frame linearity flow datasheet wrong-start detector-range clean
 
 all: rtl
 
@@ -84,3 +84,10 @@ wrong-start:
 	printf 'include = "signoff/readout.toml"\n[[bench]]\nname = "bias_uic"\ndeck = "build/wrong_start/bias.sp"\n' \
 		> build/wrong_start/wrong_start.toml
 	$(SIGNOFF) sim build/wrong_start/wrong_start.toml bias_uic --corner tt --at vcom=0.7,1.0 -j 2 --out build/wrong_start/run
+
+# The SBDI loop's margin over the detector capacitance range, at the three corners and both VCOM ends (outside
+# CI). The mismatch rows are left out, since --corner would run their samples at every corner.
+DETECTOR_CAPACITANCE ?= 0.5p,1p,2p,5p,10p
+detector-range: layout
+	$(SIGNOFF) sim signoff/readout.toml loop --corner tt,ss_cold,ff_hot --at vcom=0.7,1.0 \
+		--at cdet=$(DETECTOR_CAPACITANCE) --samples 0 -j 2 --out build/detector_range

@@ -5,14 +5,16 @@ SBDI loop gain and phase margin, two-injection probe at the MP1 gate
 .include ../circuits/integrator.spice
 .include ../circuits/bias.spice
 .param vdd=1.8 vcom=0.85 idet=50n
+* Detector capacitance, swept outside CI over the supported range
+.param cdet=2p
 
 * Wiring of the amplifier output in the drawn pixel, from the core's extraction (pixel 0)
 * The pixel is a leaf and carries no wire load of its own, so each broken loop adds it here.
 .subckt gate_wiring GATE DET VNW COMS
-Cw_det GATE DET 2.7f
-Cw_vnw GATE VNW 1.3f
+Cw_det GATE DET 5.3f
+Cw_vnw GATE VNW 1.4f
 Cw_coms GATE COMS 1.3f
-Cw_rest GATE 0 1.4f
+Cw_rest GATE 0 2.7f
 .ends
 
 * Supplies and pins
@@ -35,7 +37,7 @@ Cw_col_a col_a 0 0.1p
 Cw_dump_a dump_a 0 0.1p
 
 * Pixel 0 broken at its MP1 gate
-Xdet0_a det0_a vcom_src detector idet={idet}
+Xdet0_a det0_a vcom_src detector idet={idet} cdet={cdet}
 Xamp0_a det0_a gx0_a coms_a comg_a vnw_a 0 sbdi_amplifier
 Xwire0_a gx0_a det0_a vnw_a coms_a gate_wiring
 Vprobe0_a gy0_a gx0_a dc 0 ac 0
@@ -43,7 +45,7 @@ Iprobe0_a 0 gx0_a dc 0 ac 0
 Xinj0_a det0_a gy0_a vdd 0 col_a dump_a vcasc_a vnw_a 0 injection_mirror
 
 * Fifteen closed pixels on the dump
-Xrest_a col_a dump_a coms_a comg_a vnw_a vcasc_a vcom_src vdd 0 unselected_pixels idet={idet}
+Xrest_a col_a dump_a coms_a comg_a vnw_a vcasc_a vcom_src vdd 0 unselected_pixels idet={idet} cdet={cdet}
 
 * Column for the common-mode loop
 Ibias_b vdd ibias_b 1u
@@ -60,97 +62,97 @@ Cw_col_b col_b 0 0.1p
 Cw_dump_b dump_b 0 0.1p
 
 * Sixteen pixels at 50 nA, every loop broken at its MP1 gate and driven together
-Xdet0_b det0_b vcom_src detector idet=50n
+Xdet0_b det0_b vcom_src detector idet=50n cdet={cdet}
 Xamp0_b det0_b gx0_b coms_b comg_b vnw_b 0 sbdi_amplifier
 Xwire0_b gx0_b det0_b vnw_b coms_b gate_wiring
 Vprobe0_b gy0_b gx0_b dc 0 ac 0
 Iprobe0_b 0 gx0_b dc 0 ac 0
 Xinj0_b det0_b gy0_b vdd 0 col_b dump_b vcasc_b vnw_b 0 injection_mirror
-Xdet1_b det1_b vcom_src detector idet=50n
+Xdet1_b det1_b vcom_src detector idet=50n cdet={cdet}
 Xamp1_b det1_b gx1_b coms_b comg_b vnw_b 0 sbdi_amplifier
 Xwire1_b gx1_b det1_b vnw_b coms_b gate_wiring
 Vprobe1_b gy1_b gx1_b dc 0 ac 0
 Iprobe1_b 0 gx1_b dc 0 ac 0
 Xinj1_b det1_b gy1_b 0 vdd col_b dump_b vcasc_b vnw_b 0 injection_mirror
-Xdet2_b det2_b vcom_src detector idet=50n
+Xdet2_b det2_b vcom_src detector idet=50n cdet={cdet}
 Xamp2_b det2_b gx2_b coms_b comg_b vnw_b 0 sbdi_amplifier
 Xwire2_b gx2_b det2_b vnw_b coms_b gate_wiring
 Vprobe2_b gy2_b gx2_b dc 0 ac 0
 Iprobe2_b 0 gx2_b dc 0 ac 0
 Xinj2_b det2_b gy2_b 0 vdd col_b dump_b vcasc_b vnw_b 0 injection_mirror
-Xdet3_b det3_b vcom_src detector idet=50n
+Xdet3_b det3_b vcom_src detector idet=50n cdet={cdet}
 Xamp3_b det3_b gx3_b coms_b comg_b vnw_b 0 sbdi_amplifier
 Xwire3_b gx3_b det3_b vnw_b coms_b gate_wiring
 Vprobe3_b gy3_b gx3_b dc 0 ac 0
 Iprobe3_b 0 gx3_b dc 0 ac 0
 Xinj3_b det3_b gy3_b 0 vdd col_b dump_b vcasc_b vnw_b 0 injection_mirror
-Xdet4_b det4_b vcom_src detector idet=50n
+Xdet4_b det4_b vcom_src detector idet=50n cdet={cdet}
 Xamp4_b det4_b gx4_b coms_b comg_b vnw_b 0 sbdi_amplifier
 Xwire4_b gx4_b det4_b vnw_b coms_b gate_wiring
 Vprobe4_b gy4_b gx4_b dc 0 ac 0
 Iprobe4_b 0 gx4_b dc 0 ac 0
 Xinj4_b det4_b gy4_b 0 vdd col_b dump_b vcasc_b vnw_b 0 injection_mirror
-Xdet5_b det5_b vcom_src detector idet=50n
+Xdet5_b det5_b vcom_src detector idet=50n cdet={cdet}
 Xamp5_b det5_b gx5_b coms_b comg_b vnw_b 0 sbdi_amplifier
 Xwire5_b gx5_b det5_b vnw_b coms_b gate_wiring
 Vprobe5_b gy5_b gx5_b dc 0 ac 0
 Iprobe5_b 0 gx5_b dc 0 ac 0
 Xinj5_b det5_b gy5_b 0 vdd col_b dump_b vcasc_b vnw_b 0 injection_mirror
-Xdet6_b det6_b vcom_src detector idet=50n
+Xdet6_b det6_b vcom_src detector idet=50n cdet={cdet}
 Xamp6_b det6_b gx6_b coms_b comg_b vnw_b 0 sbdi_amplifier
 Xwire6_b gx6_b det6_b vnw_b coms_b gate_wiring
 Vprobe6_b gy6_b gx6_b dc 0 ac 0
 Iprobe6_b 0 gx6_b dc 0 ac 0
 Xinj6_b det6_b gy6_b 0 vdd col_b dump_b vcasc_b vnw_b 0 injection_mirror
-Xdet7_b det7_b vcom_src detector idet=50n
+Xdet7_b det7_b vcom_src detector idet=50n cdet={cdet}
 Xamp7_b det7_b gx7_b coms_b comg_b vnw_b 0 sbdi_amplifier
 Xwire7_b gx7_b det7_b vnw_b coms_b gate_wiring
 Vprobe7_b gy7_b gx7_b dc 0 ac 0
 Iprobe7_b 0 gx7_b dc 0 ac 0
 Xinj7_b det7_b gy7_b 0 vdd col_b dump_b vcasc_b vnw_b 0 injection_mirror
-Xdet8_b det8_b vcom_src detector idet=50n
+Xdet8_b det8_b vcom_src detector idet=50n cdet={cdet}
 Xamp8_b det8_b gx8_b coms_b comg_b vnw_b 0 sbdi_amplifier
 Xwire8_b gx8_b det8_b vnw_b coms_b gate_wiring
 Vprobe8_b gy8_b gx8_b dc 0 ac 0
 Iprobe8_b 0 gx8_b dc 0 ac 0
 Xinj8_b det8_b gy8_b 0 vdd col_b dump_b vcasc_b vnw_b 0 injection_mirror
-Xdet9_b det9_b vcom_src detector idet=50n
+Xdet9_b det9_b vcom_src detector idet=50n cdet={cdet}
 Xamp9_b det9_b gx9_b coms_b comg_b vnw_b 0 sbdi_amplifier
 Xwire9_b gx9_b det9_b vnw_b coms_b gate_wiring
 Vprobe9_b gy9_b gx9_b dc 0 ac 0
 Iprobe9_b 0 gx9_b dc 0 ac 0
 Xinj9_b det9_b gy9_b 0 vdd col_b dump_b vcasc_b vnw_b 0 injection_mirror
-Xdet10_b det10_b vcom_src detector idet=50n
+Xdet10_b det10_b vcom_src detector idet=50n cdet={cdet}
 Xamp10_b det10_b gx10_b coms_b comg_b vnw_b 0 sbdi_amplifier
 Xwire10_b gx10_b det10_b vnw_b coms_b gate_wiring
 Vprobe10_b gy10_b gx10_b dc 0 ac 0
 Iprobe10_b 0 gx10_b dc 0 ac 0
 Xinj10_b det10_b gy10_b 0 vdd col_b dump_b vcasc_b vnw_b 0 injection_mirror
-Xdet11_b det11_b vcom_src detector idet=50n
+Xdet11_b det11_b vcom_src detector idet=50n cdet={cdet}
 Xamp11_b det11_b gx11_b coms_b comg_b vnw_b 0 sbdi_amplifier
 Xwire11_b gx11_b det11_b vnw_b coms_b gate_wiring
 Vprobe11_b gy11_b gx11_b dc 0 ac 0
 Iprobe11_b 0 gx11_b dc 0 ac 0
 Xinj11_b det11_b gy11_b 0 vdd col_b dump_b vcasc_b vnw_b 0 injection_mirror
-Xdet12_b det12_b vcom_src detector idet=50n
+Xdet12_b det12_b vcom_src detector idet=50n cdet={cdet}
 Xamp12_b det12_b gx12_b coms_b comg_b vnw_b 0 sbdi_amplifier
 Xwire12_b gx12_b det12_b vnw_b coms_b gate_wiring
 Vprobe12_b gy12_b gx12_b dc 0 ac 0
 Iprobe12_b 0 gx12_b dc 0 ac 0
 Xinj12_b det12_b gy12_b 0 vdd col_b dump_b vcasc_b vnw_b 0 injection_mirror
-Xdet13_b det13_b vcom_src detector idet=50n
+Xdet13_b det13_b vcom_src detector idet=50n cdet={cdet}
 Xamp13_b det13_b gx13_b coms_b comg_b vnw_b 0 sbdi_amplifier
 Xwire13_b gx13_b det13_b vnw_b coms_b gate_wiring
 Vprobe13_b gy13_b gx13_b dc 0 ac 0
 Iprobe13_b 0 gx13_b dc 0 ac 0
 Xinj13_b det13_b gy13_b 0 vdd col_b dump_b vcasc_b vnw_b 0 injection_mirror
-Xdet14_b det14_b vcom_src detector idet=50n
+Xdet14_b det14_b vcom_src detector idet=50n cdet={cdet}
 Xamp14_b det14_b gx14_b coms_b comg_b vnw_b 0 sbdi_amplifier
 Xwire14_b gx14_b det14_b vnw_b coms_b gate_wiring
 Vprobe14_b gy14_b gx14_b dc 0 ac 0
 Iprobe14_b 0 gx14_b dc 0 ac 0
 Xinj14_b det14_b gy14_b 0 vdd col_b dump_b vcasc_b vnw_b 0 injection_mirror
-Xdet15_b det15_b vcom_src detector idet=50n
+Xdet15_b det15_b vcom_src detector idet=50n cdet={cdet}
 Xamp15_b det15_b gx15_b coms_b comg_b vnw_b 0 sbdi_amplifier
 Xwire15_b gx15_b det15_b vnw_b coms_b gate_wiring
 Vprobe15_b gy15_b gx15_b dc 0 ac 0

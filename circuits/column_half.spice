@@ -5,7 +5,10 @@ XMtail COMS VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 m=30 ad=2.32 as=2.32 pd=
 
 * Reference input
 * Three times the pixel's half, so that the diode's gm puts the COMG pole near 14 MHz under 0.3 pF of wire.
-XMPiL COMG VCOM COMS VNW sky130_fd_pr__pfet_01v8_lvt w=30 l=1.5 nf=4 m=3 ad=4.35 as=6.53 pd=31.16 ps=46.74 $ three MPi
+* The three MPi copies are separate instances, so that each draws its own mismatch and the three average.
+XMPiL0 COMG VCOM COMS VNW sky130_fd_pr__pfet_01v8_lvt w=30 l=1.5 nf=4 ad=4.35 as=6.53 pd=31.16 ps=46.74 $ one MPi
+XMPiL1 COMG VCOM COMS VNW sky130_fd_pr__pfet_01v8_lvt w=30 l=1.5 nf=4 ad=4.35 as=6.53 pd=31.16 ps=46.74 $ one MPi
+XMPiL2 COMG VCOM COMS VNW sky130_fd_pr__pfet_01v8_lvt w=30 l=1.5 nf=4 ad=4.35 as=6.53 pd=31.16 ps=46.74 $ one MPi
 XMNlL COMG COMG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three MNl
 
 * Well bias

@@ -7,6 +7,10 @@
 .subckt sbdi_amplifier DET GATE COMS COMG VNW VSS
 XMPi GATE DET COMS VNW sky130_fd_pr__pfet_01v8_lvt w=30 l=1.5 nf=4 ad=4.35 as=6.53 pd=31.16 ps=46.74 $ long for a gain near 50, 45 um2 for offset
 XMNl GATE COMG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 um2 of gate keeps the COMG pole high
+* Miller capacitor across the amplifier: it splits the DET and GATE poles, so the margin no longer rests on the
+* detector's capacitance. The worst margin from 0.5 to 10 pF stops rising near this size, where a larger one
+* only loads GATE behind a large detector.
+XCc GATE DET sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF at tt
 .ends
 
 * Injection transistor, mirror and steering pair

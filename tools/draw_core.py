@@ -211,14 +211,32 @@ def ring(block, x1, y1, x2, y2, pmos_body=False, metal=True, width=0.41):
     tap(block, x2 - width, y1 + width, x2, y2 - width, pmos_body, metal, reach=width)
 
 
+# Amplifier well
+
+# The pixel's well holds MPi and MP1. The column half repeats it for each MPiL copy and each dummy, so that
+# every pair device has the same fingers, well margins and neighbour.
+WELL_WIDTH, WELL_HEIGHT = 12.47, 10.19
+
+
+def amplifier_well(block, x, y):
+    """The n-well with its tap ring, MPi (or a copy) and MP1 (or a dummy in its place); returns both."""
+    block.box("nwell", x, y, x + WELL_WIDTH, y + WELL_HEIGHT)
+    ring(block, x + 0.18, y + 0.18, x + WELL_WIDTH - 0.18, y + WELL_HEIGHT - 0.18, pmos_body=True, metal=False)
+    pair = mos(block, x + 1.68, y + 1.8, 7.5, 1.5, fingers=4, pmos=True, lvt=True, flip=True,
+               source_bar=True, drain_bar=True)
+    injection = mos(block, x + 10.55, y + 1.8, 6, 0.42, pmos=True, lvt=True, flip=True)
+    return pair, injection
+
+
 # Pixel
 
-PIXEL_WIDTH, PIXEL_HEIGHT = 80.0, 30.0
+PIXEL_WIDTH, PIXEL_HEIGHT = 92.0, 30.0
 UNIT_PITCH = 6.0
-# MPi in every pixel and MPiL in the column half share one vertical axis
-PAIR_CENTRE = 37.725
-BUS = {"VBP": 69.2, "VBN": 70.2, "DUMP": 71.2, "COL": 72.2, "COMG": 73.2, "COMS": 74.2, "VNW": 75.2,
-       "VCASC": 76.2, "VDD": 77.4, "VSS": 78.8}
+# The pixel's amplifier well; the middle MPiL copy of the column half sits at the same x
+WELL_X, WELL_Y = 32.32, 15.2
+# The buses run in a channel right of the mirror row, so that no mirror unit lies under one
+BUS = {"VBP": 81.2, "VBN": 82.2, "DUMP": 83.2, "COL": 84.2, "COMG": 85.2, "COMS": 86.2, "VNW": 87.2,
+       "VCASC": 88.2, "VDD": 89.4, "VSS": 90.8}
 BUS_WIDTH = {"VDD": 1.0, "VSS": 1.0}
 # Rows of the pixel's horizontal lines on met2
 # The cascode gates' li line, which meets the VCASC bus
@@ -273,13 +291,10 @@ def draw_pixel(layout):
     via(pixel, 0, centre, gate_y)
     pixel.box("met1", input_drain.left, gate_y, input_drain.right, input_drain.top)
 
-    # Amplifier half and MP1 in the shared well, gates and drains facing the mirror
-    well_bottom, amplifier_y = 15.2, 17.0
-    pixel.box("nwell", 32.32, well_bottom, 44.79, 25.39)
-    ring(pixel, 32.5, well_bottom + 0.18, 44.61, 25.21, pmos_body=True, metal=False)
-    mpi = mos(pixel, PAIR_CENTRE - 3.725, amplifier_y, 7.5, 1.5, fingers=4, pmos=True, lvt=True, flip=True,
-              source_bar=True, drain_bar=True)
-    mp1 = mos(pixel, input_drain.left - 0.74, amplifier_y, 6, 0.42, pmos=True, lvt=True, flip=True)
+    # Amplifier half and MP1 in the shared well, gates and drains facing the mirror; MP1's drain is above
+    # the input cascode's
+    amplifier_y = WELL_Y + 1.8
+    mpi, mp1 = amplifier_well(pixel, WELL_X, WELL_Y)
     pixel.box("met1", input_drain.left, input_drain.top, input_drain.right, mp1.drain[0].top)
     mnl = mos(pixel, 29.0, amplifier_y, 2, 2)
 
@@ -319,6 +334,20 @@ def draw_pixel(layout):
     # the 1.2 fF between DET and ROW moved a 50 nA reading by 1.5% of full scale.
     via(pixel, 1, 0.205, TRACK["COMG"])
     pixel.wire("met2", 0.205, TRACK["COMG"], 31.3, TRACK["COMG"], 0.3)
+
+    # Compensation capacitor: DET on the met3 plate, GATE on the top plate
+    # It sits left of MNl, where nothing runs under the plate, so DET gains no coupling to another line. The
+    # top plate reaches GATE's line on met4 past MNl.
+    cap_x, cap_y, cap_size = 22.0, 19.3, 5.0
+    pixel.box("met3", cap_x - 0.2, cap_y - 0.2, cap_x + cap_size + 0.2, cap_y + cap_size + 0.2)
+    mim(pixel, cap_x, cap_y, cap_size, cap_size)
+    centre = cap_x + cap_size / 2
+    pixel.box("met3", centre - 0.25, cap_y + cap_size, centre + 0.25, TRACK["DET"] + 0.25)
+    via(pixel, 2, centre, TRACK["DET"])
+    drop = 33.6
+    pixel.wire("met4", cap_x + cap_size - 0.35, cap_y + 0.5, drop, cap_y + 0.5, 0.5)
+    pixel.wire("met4", drop, TRACK["GATE"], drop, cap_y + 0.5, 0.5)
+    stack(pixel, drop, TRACK["GATE"], 2, 3)
 
     # COMS and COMG to their buses
     bar = mpi.source_bar
@@ -365,9 +394,12 @@ def draw_pixel(layout):
 
 # Column half
 
-HALF_HEIGHT = 24.0
-# Heights of the tail's gate line (VBP) and the pair's (VCOM)
-VBP_Y, VCOM_Y = 10.335, 19.635
+HALF_HEIGHT = 30.0
+# Heights of the tail's gate line (VBP), the amplifier wells and the pair's gate line (VCOM)
+VBP_Y, HALF_WELL_Y = 10.335, 11.5
+VCOM_Y = HALF_WELL_Y + 10.4
+# Wells of the reference row, the middle one on the pixels' axis
+WELL_PITCH = 13.8
 
 
 def draw_column_half(layout):
@@ -395,44 +427,89 @@ def draw_column_half(layout):
     half.box("li", gate.left, gate.bottom, BUS["VBP"] + 0.2, gate.top)
     stack(half, BUS["VBP"], (gate.bottom + gate.top) / 2, 0, 2)
 
-    # Reference input in the pair's well, on the axis of the pixels' MPi above and below
-    pair_y = 11.8
-    half.box("nwell", 25.66, pair_y - 0.18, 49.79, pair_y + 7.68)
-    tap(half, 25.84, pair_y, 26.25, pair_y + 7.5, pmos_body=True)
-    tap(half, 49.2, pair_y, 49.61, pair_y + 7.5, pmos_body=True)
-    pair = mos(half, PAIR_CENTRE - 10.885, pair_y, 7.5, 1.5, fingers=12, pmos=True, lvt=True,
-               source_bar=True, drain_bar=True)
-    half.box("met1", pair.source_bar.left, tail.drain_bar.bottom, tail.drain_bar.right, pair.source_bar.top)
-    via(half, 1, pair.source_bar.right - 0.16, 11.45)
-    half.wire("met2", pair.source_bar.right - 0.16, 11.45, BUS["COMS"], 11.45, 0.3)
-    via(half, 2, BUS["COMS"], 11.45)
-    for x in (26.045, 49.405):
-        via(half, 1, x, 15.55)
-    half.wire("met2", 26.045, 15.55, BUS["VNW"], 15.55, 0.3)
-    via(half, 2, BUS["VNW"], 15.55)
-    gate = pair.gate
-    half.box("li", 25.3, gate.bottom, gate.right, gate.top)
-    via(half, 0, 25.45, (gate.bottom + gate.top) / 2)
-    via(half, 1, 25.45, (gate.bottom + gate.top) / 2)
-    half.wire("met2", 0.2, (gate.bottom + gate.top) / 2, 25.45, (gate.bottom + gate.top) / 2, 0.3)
+    # Reference row: a dummy, the three MPiL copies and a dummy, each in a well of its own drawn as the pixel's
+    # MPi and MP1 are. MP1's place holds a dummy in every well.
+    well_y = HALF_WELL_Y
+    lefts = [WELL_X + (k - 2) * WELL_PITCH for k in range(5)]
+    copies = []
+    for k, x in enumerate(lefts):
+        pair, injection = amplifier_well(half, x, well_y)
 
-    # Diode load: drains face the pair's drains, gates tied to them
-    load = mos(half, 30.0, 20.9, 2, 2, fingers=3, flip=True, source_bar=True, drain_bar=True)
-    via(half, 0, 31.3, (load.gate.bottom + load.gate.top) / 2)
-    half.box("met1", 31.155, pair.drain_bar.bottom, 31.445, (load.gate.bottom + load.gate.top) / 2)
-    half.box("met1", load.source_bar.left, load.source_bar.bottom, load.source_bar.right, HALF_HEIGHT - 0.35)
-    via(half, 1, pair.drain_bar.right - 0.16, 20.1)
-    half.wire("met2", pair.drain_bar.right - 0.16, 20.1, BUS["COMG"], 20.1, 0.3)
-    via(half, 2, BUS["COMG"], 20.1)
+        # Injection dummy: gate to the ring's right side, source and drain down to its bottom
+        half.box("li", injection.gate.left, injection.gate.bottom, x + WELL_WIDTH - 0.3, injection.gate.top)
+        for strip in (injection.source[0], injection.drain[0]):
+            centre = (strip.left + strip.right) / 2
+            half.box("met1", strip.left, well_y + 0.3, strip.right, strip.top)
+            via(half, 0, centre, well_y + 0.37)
+
+        # Rings joined across the gaps on li
+        if k < 4:
+            half.box("li", x + WELL_WIDTH - 0.4, well_y + 4.5, lefts[k + 1] + 0.4, well_y + 5.1)
+
+        if k in (0, 4):
+            # End dummy: gate to the ring's left side, drains to its bottom, sources to its top
+            half.box("li", x + 0.3, pair.gate.bottom, pair.gate.right, pair.gate.top)
+            strip = pair.drain[0]
+            centre = (strip.left + strip.right) / 2
+            half.box("met1", strip.left, well_y + 0.3, strip.right, pair.drain_bar.top)
+            via(half, 0, centre, well_y + 0.37)
+            strip = pair.source[0]
+            via(half, 0, (strip.left + strip.right) / 2, well_y + 9.75)
+        else:
+            copies.append((x, pair))
+
+    # MPiL copies: gates to VCOM as the pixel's MPi gate goes to DET, sources on COMS, drains on COMG
+    for x, pair in copies:
+        gate_y = (pair.gate.bottom + pair.gate.top) / 2
+        half.box("li", x + 0.765, pair.gate.bottom, pair.gate.left, pair.gate.top)
+        via(half, 0, x + 0.93, gate_y)
+        half.box("met1", x + 0.78, gate_y - 0.15, x + 1.08, VCOM_Y + 0.15)
+        via(half, 1, x + 0.93, VCOM_Y)
+        via(half, 1, pair.source_bar.right - 0.115, well_y + 9.65)
+        via(half, 1, (pair.drain[0].left + pair.drain[0].right) / 2, well_y + 1.0)
+    first, last = copies[0], copies[-1]
+    half.wire("met2", 0.2, VCOM_Y, last[0] + 0.93, VCOM_Y, 0.3)
+    coms_y, comg_y = well_y + 9.65, well_y + 1.0
+    half.wire("met2", first[1].source_bar.right - 0.115, coms_y, BUS["COMS"], coms_y, 0.3)
+    via(half, 2, BUS["COMS"], coms_y)
+    half.wire("met2", (first[1].drain[0].left + first[1].drain[0].right) / 2, comg_y, BUS["COMG"], comg_y, 0.3)
+    via(half, 2, BUS["COMG"], comg_y)
+
+    # Tail drains up to COMS in the gap left of the middle well
+    riser = lefts[2] - (WELL_PITCH - WELL_WIDTH) / 2
+    half.box("met1", riser - 0.15, tail.drain_bar.bottom, riser + 0.15, coms_y + 0.15)
+    via(half, 1, riser, coms_y)
+
+    # Rings to VNW at the right dummy's right side
+    tie = lefts[4] + WELL_WIDTH - 0.385
+    via(half, 0, tie, well_y + 4.8)
+    via(half, 1, tie, well_y + 4.8)
+    half.wire("met2", tie, well_y + 4.8, BUS["VNW"], well_y + 4.8, 0.3)
+    via(half, 2, BUS["VNW"], well_y + 4.8)
+
+    # Diode load above the row: gates tied to the drain bar, sources on a VSS line
+    vss_y = 22.95
+    load = mos(half, 30.0, 23.3, 2, 2, fingers=3, source_bar=True, drain_bar=True)
+    gate_y = (load.gate.bottom + load.gate.top) / 2
+    via(half, 0, 33.58, gate_y)
+    half.box("met1", 33.435, gate_y - 0.145, 33.725, load.drain_bar.top)
+    comg_top = (load.drain_bar.bottom + load.drain_bar.top) / 2
+    via(half, 1, load.drain_bar.right - 0.16, comg_top)
+    half.wire("met2", load.drain_bar.right - 0.16, comg_top, BUS["COMG"], comg_top, 0.3)
+    via(half, 2, BUS["COMG"], comg_top)
+    via(half, 1, load.source_bar.right - 0.16, vss_y)
+    half.wire("met2", load.source_bar.right - 0.16, vss_y, BUS["VSS"], vss_y, 0.3)
+    via(half, 2, BUS["VSS"], vss_y)
 
     # Well bias sink
-    sink = mos(half, 60.0, 13.0, 4, 1)
+    sink = mos(half, 62.0, 23.0, 4, 1)
     strip = sink.source[0]
-    half.box("met1", strip.left, 12.5, strip.right, strip.top)
-    via(half, 1, (strip.left + strip.right) / 2, 12.65)
-    half.wire("met2", (strip.left + strip.right) / 2, 12.65, BUS["VSS"] + 0.2, 12.65, 0.3)
-    via(half, 2, BUS["VSS"] + 0.2, 12.65)
-    via(half, 1, (sink.drain[0].left + sink.drain[0].right) / 2, 15.55)
+    half.box("met1", strip.left, vss_y - 0.15, strip.right, strip.top)
+    via(half, 1, (strip.left + strip.right) / 2, vss_y)
+    strip = sink.drain[0]
+    via(half, 1, (strip.left + strip.right) / 2, 25.0)
+    half.wire("met2", (strip.left + strip.right) / 2, 25.0, BUS["VNW"], 25.0, 0.3)
+    via(half, 2, BUS["VNW"], 25.0)
     gate = sink.gate
     half.box("li", gate.left, gate.bottom, BUS["VBN"] + 0.2, gate.top)
     stack(half, BUS["VBN"], (gate.bottom + gate.top) / 2, 0, 2)
