@@ -120,6 +120,23 @@ Multiplier dropped on a block
    Either way the copies would share one mismatch draw, so every bench now carries fifteen separate filler
    pixels.
 
+Margin resting on the detector's capacitance
+   The loop's first pole was DET itself (the detector's capacitance against MP1's transconductance) and its
+   second the amplifier output GATE, so the margin followed the detector. With the drawn GATE wiring it was
+   45.8 degrees at ss_cold and VCOM 1.0 V with the bench's 2 pF, 32.3 degrees with 0.5 pF and 72.9 with 10 pF
+   (scratch run on branch loop at commit 73eee2f), and over 20 mismatch samples there the design review found
+   six under 45 degrees (run at commit c04ad18). A 5 by 5 um MIM
+   capacitor from GATE to DET (53 fF at tt) now splits the two poles. From 0.5 to 10 pF the loop bench gives
+   at least 54.6 degrees at tt, ss_cold and ff_hot and both VCOM ends, 56.6 degrees at worst with 2 pF, and
+   52.3 to 59.1 degrees over the 20 samples (schematic pixel with the drawn GATE wiring, commit 15c6d54, in
+   Runs outside CI, Detector capacitance). Capacitors of 34, 43, 53 and 64 fF gave a worst margin over the
+   range of 53.0, 54.6, 54.8 and 55.2 degrees (scratch runs on branch loop, before the capacitor was drawn),
+   so a larger one buys little. The capacitor adds no noise: the noise bench reads 1017 e- against 1020 e-
+   without it, because the current it leaves through MP1 is still the detector capacitance times the
+   amplifier's noise voltage, rolled off above MP1's transconductance over the capacitor. An in-pixel 1.5 pF
+   from DET to ground, the other way to make the detector node's pole independent of the detector, raised the
+   noise to 1198 e- in a scratch copy of the noise bench.
+
 Benches and measurement
 -----------------------
 
@@ -161,6 +178,18 @@ Frame figures lost when the start check voids a run
    no reading and prints no figure, so the row reads as not measured; a partial or garbled set of readings still
    stops it with an error.
 
+Corner list running every sample
+   Once the mismatch rows of the loop were in the configuration, a loop sweep with --corner over the three
+   corners and both VCOM ends also ran those rows' 20 samples at every corner and VCOM end, 126 runs where 6
+   were meant. Sweeps outside CI now pass --samples 0.
+
+Planted loop fault absorbed by the compensation
+   The planted loop fault widened MP1 fourfold, which took the margin under 45 degrees through its gate's
+   load on GATE. With the compensation capacitor it takes the margin only from 56.7 to 51.2 degrees at
+   ss_cold and VCOM 1.0 V, and loop_stability still holds. The planted fault is now the capacitor tied to VSS
+   instead of DET, a plain load on the amplifier output, which gives 28.5 degrees there (both from scratch
+   copies of commit 15c6d54 with the patch applied, schematic pixel with the drawn GATE wiring).
+
 Drawn core
 ----------
 
@@ -190,7 +219,29 @@ Amplifier output wiring left out of the loop bench
    judged with no wiring on the amplifier output. The drawn pixel puts 6.7 fF of wiring there (2.7 fF of it to
    DET, 1.3 fF each to VNW and COMS). As a plain 7 fF to ground it took the worst margin from 49.6 to 43.1 degrees
    at ss_cold and VCOM 1.0 V. The loop bench now adds the extraction's couplings to every broken loop, which
-   gives 45.8 degrees there, and the common-mode margin 46.2 degrees.
+   gave 45.8 degrees there and a common-mode margin of 46.2 degrees before the compensation capacitor (SBDI
+   input, Margin resting on the detector's capacitance). The drawn capacitor's top plate brings GATE's wiring
+   to 10.7 fF (5.3 fF of it to DET, 1.4 fF to VNW, 1.3 fF to COMS), which the bench carries.
+
+Reference input unlike the pixels' pair
+   MPiL was one device of twelve fingers in a well with minimum margins, while each pixel's MPi has four
+   fingers, wide margins and MP1 beside it. Well proximity and edge fingers are in neither the extraction nor
+   the mismatch model, and an offset of MPiL moves every pixel alike. The column half now repeats the pixel's
+   well five times in a row, each with its tap ring, a copy of MPi and a device in MP1's place. The middle
+   three hold MPiL's three copies, which the schematic gives as separate instances, and the middle one sits
+   on the pixels' axis. The outer two copies and every device in MP1's place are dummies with all terminals
+   on VNW, which netgen leaves out of the comparison. The column half grew from 24 to 30 um.
+
+Buses over two mirror units
+   The met3 buses at x = 69 to 79 um ran over output unit 11 and dummy 12 of every pixel's mirror row and over
+   no other unit. The core is now 92 um wide (92 by 206 um with the taller column half), and the buses run
+   right of the mirror row from x = 81 um, so every unit and both dummies see the same surroundings.
+
+Diode load left open in the redrawn column half
+   In the first redraw, the met1 from the load's gate contact (x = 31.3 um) ended short of the drain bar, which
+   starts at 32.3 um, so the three load gates floated and LVS found COMG one nfet_01v8 gate short. The contact
+   now sits in the middle finger, under the drain bar. DRC and LVS are clean, and core_inl reads 0.22 to 0.26%
+   at tt, ss_cold and ff_hot on the extracted core (commit 15c6d54).
 
 Row memory
 ----------

@@ -4,6 +4,87 @@ Runs outside CI
 These runs are made once, by hand, outside CI. Each names its command; every figure here is from the
 schematic unless the entry says otherwise.
 
+Detector capacitance
+--------------------
+
+The SBDI loop's first pole is the detector node itself, so its margin depends on the detector's capacitance as
+well as on the pixel. The pixel's Miller capacitor from GATE to DET (53 fF at tt) splits that pole from the
+amplifier output's, which keeps the margin between 54 and 72 degrees over a twentyfold range of detectors. The
+detector fixture takes its capacitance as a parameter (cdet, 2 pF in every bench unless a run sets it), and
+`make detector-range` sweeps it at the three sign-off corners and both VCOM ends:
+
+`signoff sim signoff/readout.toml loop --corner tt,ss_cold,ff_hot --at vcom=0.7,1.0 --at cdet=0.5p,1p,2p,5p,10p
+--samples 0 -j 2`
+
+It ran at commit 15c6d54 in 4 min 39 s. The loop bench simulates the schematic pixel and column half, with
+the drawn pixel's wiring on GATE taken from the core's extraction at that commit. Each cell gives
+phase_margin_deg and common_mode_deg in degrees at the worse VCOM end, which was 1.0 V in every case. Both
+rows ask at least 45 degrees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Detector capacitance
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 0.5 pF
+     - 69.0 and 70.9
+     - 68.8 and 71.9
+     - 68.9 and 69.9
+   * - 1 pF
+     - 62.3 and 62.8
+     - 62.1 and 63.8
+     - 62.5 and 62.1
+   * - 2 pF
+     - 57.2 and 56.6
+     - 56.7 and 57.0
+     - 58.2 and 56.8
+   * - 5 pF
+     - 56.5 and 55.2
+     - 55.3 and 54.6
+     - 58.9 and 57.1
+   * - 10 pF
+     - 61.2 and 59.9
+     - 59.4 and 58.6
+     - 64.4 and 62.9
+
+The margin is least between 2 and 5 pF. Below that the capacitor carries the compensation, and above it DET's
+own pole takes over again while the capacitor only loads GATE. Before the capacitor, the same sweep at ss_cold
+and VCOM 1.0 V ran from 32.3 degrees at 0.5 pF to 72.9 at 10 pF, and gave 33.5 at tt and 35.9 at ff_hot for
+0.5 pF (scratch run on branch loop, commit 73eee2f with the detector parameter added). The crossing
+ss_passives_low has the smallest capacitor with the slow devices, and there the sweep at VCOM 1.0 V gave at
+least 54.1 and 54.2 degrees (`signoff sim benches/crossings.toml loop --corner ss_passives_low --at vcom=1.0
+--at cdet=0.5p,1p,2p,5p,10p --samples 0`, commit 15c6d54).
+
+With the bench's 2 pF detector, the same run gives the rows loop_stability and loop_common_mode at both VCOM
+ends:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VCOM 0.7 V
+     - VCOM 1.0 V
+   * - tt
+     - 60.6 and 59.6
+     - 57.2 and 56.6
+   * - ss_cold
+     - 69.8 and 67.8
+     - 56.7 and 57.0
+   * - ff_hot
+     - 59.9 and 58.3
+     - 58.2 and 56.8
+
+Before the capacitor, the least of these was 45.8 and 46.2 degrees at ss_cold and VCOM 1.0 V.
+
+Mismatch moves GATE's level and MP1's transconductance. The rows loop_mismatch and loop_common_mode_mismatch run
+20 samples at ss_cold and VCOM 1.0 V, where the margin was least before the capacitor (`signoff sim
+signoff/readout.toml loop --corner ss_cold --at vcom=1.0 --samples 20 -j 2`, commit 15c6d54, 3 min 3 s). Over
+the samples, phase_margin_deg ran from 52.3 to 59.1 degrees (sigma 1.7) and common_mode_deg from 54.9 to 58.7
+degrees (sigma 1.3), so every sample holds 45 degrees. Before the capacitor, the design review of the signed-off
+column found 43.0 to 48.2 degrees there (run at commit c04ad18), with six samples under 45.
+
 Crossings
 ---------
 
@@ -40,7 +121,8 @@ Pixel and column half
 ~~~~~~~~~~~~~~~~~~~~~
 
 Commands: `signoff sim benches/crossings.toml bias --corner ff_low_supply,ss_passives_low,ff_passives_high
---at vcom=0.7,1.0`, the same for loop, and the same without --at for spread and mirror (50 samples each).
+--at vcom=0.7,1.0`, the same for loop with --samples 0, and the same without --at for spread and mirror (50
+samples each), all at commit 15c6d54.
 
 .. list-table::
    :header-rows: 1
@@ -57,28 +139,29 @@ Commands: `signoff sim benches/crossings.toml bias --corner ff_low_supply,ss_pas
      - 1.87 (0.7 V)
    * - loop.phase_margin_deg, worse VCOM end
      - at least 45 deg
-     - 52.5 (0.7 V)
-     - 45.8 (1.0 V)
-     - 51.0 (1.0 V)
+     - 58.8 (1.0 V)
+     - 54.1 (1.0 V)
+     - 60.8 (1.0 V)
    * - loop.common_mode_deg, worse VCOM end
      - at least 45 deg
-     - 50.8 (0.7 V)
-     - 46.2 (1.0 V)
-     - 49.2 (1.0 V)
+     - 57.8 (0.7 V)
+     - 54.4 (1.0 V)
+     - 59.6 (1.0 V)
    * - spread.offset_mv, mean and 3 sigma
      - within 40 mV
-     - -11.0 to 5.6
-     - -2.5 to 15.0
-     - -9.7 to 6.6
+     - -10.6 to 6.1
+     - -1.9 to 15.4
+     - -9.3 to 7.1
    * - mirror.gain, sigma over mean
      - at most 5%
-     - 1.31%
-     - 1.91%
-     - 1.31%
+     - 1.18%
+     - 1.68%
+     - 1.18%
 
-No pixel figure leaves its limit at a crossing. The pixel and column half hold no resistor or capacitor of the
-kit, so ss_passives_low gives the same bias and loop figures as ss_cold. The loop figures include the drawn
-pixel's wiring on the amplifier output, which the loop bench carries.
+No pixel figure leaves its limit at a crossing. The pixel's compensation capacitor is the only resistor or
+capacitor of the kit in the pixel and column half, so ss_passives_low gives the same bias figures as ss_cold and
+a loop margin 2.7 degrees lower, because cap low makes that capacitor about a quarter smaller than cap high. The
+loop figures include the drawn pixel's wiring on the amplifier output, which the loop bench carries.
 
 Integration stage, readout chain and drawn core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
