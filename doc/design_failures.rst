@@ -3,10 +3,10 @@ Design failures
 
 Each entry is a failure met while the column was built, with its cause and the fix. Every figure comes from a
 simulation made while designing: `signoff sim` of the block's own bench (settle, loop, bias, mirror, noise,
-frame, core) or a plain ngspice deck of the block at the kit's corner, at tt unless the entry names another
-corner. The figures are from the schematic, except under Drawn core, Row memory and Model, where each entry
-says which figures come from the extracted layout. None is from the model, apart from the model bench's error
-figures under Model.
+frame, core, lag) or a plain ngspice deck of the block at the kit's corner, at tt unless the entry names another
+corner. The figures are from the schematic, except under Drawn core, Row memory, Image lag and Model, where
+each entry says which figures come from the extracted layout. None is from the model, apart from the model
+bench's error figures under Model.
 
 Readout chain
 -------------
@@ -66,8 +66,9 @@ Bias and sequencer
 
 Co-simulated outputs read 0 at the operating point
    d_cosim sets every output to 0 and runs Icarus only from the first time step, so the operating point had
-   RESET_B high and CLAMP, ISO and SAMPLE low. In the sequencer fixture rst_n now also forces reset, clamp, iso and
-   sample high through digital OR gates, as the flops' asynchronous set does.
+   RESET_B high and CLAMP, ISO and SAMPLE low. In the sequencer fixture rst_n now also forces reset, clamp and
+   sample high through digital OR gates, as the flops' asynchronous set does. ISO needs no such gate, since the
+   reset state holds it low.
 
 Outputs unknown until the first clock edge
    A reset asserted at time zero gives Icarus no event, so its outputs stay unknown until a clock edge. Every bench
@@ -84,8 +85,8 @@ Replica fractions off
 
 VISO slow after each row start
    Each row start charges the Miso gate from VISO. With a 250 nA replica VISO was still 14 mV low when
-   integration began. The replica now runs at 1 uA with four Miso units and a sixteen-unit level diode, and
-   VISO is back within 0.1 mV on the schematic. The drawn integrator does not reach that (see Row memory).
+   integration began. A replica of four Miso units at 1 uA brought it within 0.1 mV on the schematic, but not
+   in the drawn integrator (see Row memory and Image lag). The replica now runs eight Miso units at 2 uA.
 
 Output bit order of the co-simulation
    The Icarus bridge sends a vector most significant bit first, so the d_cosim output list begins with row 15.
@@ -195,9 +196,10 @@ Amplifier output wiring left out of the loop bench
 Row memory
 ----------
 
-A 5 nA row read after a 50 nA row reads lower than one read after a 5 nA row. Scratch decks of sixteen rows
-(5, 5, 5, 50, 5, 50, 5, 20, 5, 35, 5, 50, 50, 5, 5 and 5 nA) gave, at the sampler, the figures below. The
-drawn column is the extracted core with twelve schematic pixels, the other the schematic core.
+Before the COL holder was built, a 5 nA row read after a 50 nA row read lower than one read after a 5 nA
+row. Scratch decks of sixteen rows (5, 5, 5, 50, 5, 50, 5, 20, 5, 35, 5, 50, 50, 5, 5 and 5 nA) gave, at the
+sampler, the figures below. The drawn column is the extracted core with twelve schematic pixels, the other the
+schematic core.
 
 .. list-table::
    :header-rows: 1
@@ -215,31 +217,116 @@ drawn column is the extracted core with twelve schematic pixels, the other the s
      - -1.11 to -1.36 mV
      - -3.16 mV
 
-The main part comes from COL, which floats between rows at the last row's level. Miso runs in weak
-inversion, so COL sits about 81 mV per decade of current lower after a bright row, and at 5 nA it is still
-rising when the clamp releases. That charge comes out of INT after the reference is taken. A stiff clamp
+The main part came from COL, which floated between rows at the last row's level. Miso runs in weak
+inversion, so COL sat about 81 mV per decade of current lower after a bright row, and at 5 nA it was still
+rising when the clamp released. That charge came out of INT after the reference was taken. A stiff clamp
 level in a scratch copy (a measurement only) left -0.77 mV of it at tt on the schematic. In the drawn
-integrator, ISO_B carries 12.7 fF of wire (3 fF of it to ISO), so its minimum inverter is slow, and Mgaten and
-Mgateoff conduct together for about a nanosecond at every row start. VISO then dips 96 to 99 mV instead of
-25 to 30 mV and is still 8 mV low at the clamp release at ff_hot. Removing ISO_B's wire capacitors from the
-extraction took the ff_hot figure from -3.16 to -2.29 mV, and the remaining 1 mV is COL's extra wire (about
-55 fF). A smaller part (+0.3 to +0.6 mV, decaying over two to three rows) comes through the clamp level VCL,
+integrator, ISO_B carried 12.7 fF of wire (3 fF of it to ISO), so its minimum inverter was slow, and Mgaten and
+Mgateoff conducted together for about a nanosecond at every row start. VISO then dipped 96 to 99 mV instead of
+25 to 30 mV and was still 8 mV low at the clamp release at ff_hot. Removing ISO_B's wire capacitors from the
+extraction took the ff_hot figure from -3.16 to -2.29 mV, and the remaining 1 mV was COL's extra wire (about
+55 fF). A smaller part (+0.3 to +0.6 mV, decaying over two to three rows) came through the clamp level VCL,
 which takes each row's clamp charge through a 440 ns time constant.
 
-The effect is not linear in the previous row's current. It fits -A (1 - I_now / I_prev) for a brighter
-previous row, with A near 2.2 to 2.5 mV at tt on the drawn core, and a row after 20 nA already shows about 75%
-of the effect after 50 nA. It lies inside the inl row (0.7% of full scale at ff_hot) and takes up to 3 mV of
-the model's 4.5 mV budget, since the model has no term for it. A switch from COL to a level near its 5 nA
-value, on between rows, removed the COL part in a scratch copy (-3.16 to +0.61 mV at ff_hot on the drawn
-core) with a bench source for the level. Built for real it needs a Miso replica in the bias block, a port
-and a drawn device. A break-before-make gate switch or a stronger ISO_B inverter would remove the
-shoot-through. Neither is in the design yet.
+The effect was not linear in the previous row's current. It fitted -A (1 - I_now / I_prev) for a brighter
+previous row, with A near 2.2 to 2.5 mV at tt on the drawn core, and a row after 20 nA already showed about
+75% of the effect after 50 nA. It lay inside the inl row (0.7% of full scale at ff_hot).
 
-The first 5 nA reading after the lead-in row also carries start-up charge. Drawn pixel 0's mirror gate couples
-0.62 fF to RESET_B, so the release of the reset state leaves about 1.1 fC on that slow node, and the pixel's
-current is 1.07% high mid-integration at ff_hot (1.7% at tt, 2.4% at ss_cold). Removing that capacitor took
-pixel 0's difference from a schematic pixel to 0.02 mV. The 2.5 mV by which a drawn 5 nA pixel read under a
-schematic one (Drawn core above) was row order: the drawn one followed a 50 nA row.
+The first 5 nA reading after the lead-in row also carried start-up charge. Drawn pixel 0's mirror gate
+coupled 0.62 fF to RESET_B, the integrator's top line, so the release of the reset state left about 1.1 fC on
+that slow node, and the pixel's current was 1.07% high mid-integration at ff_hot (1.7% at tt, 2.4% at
+ss_cold). Removing that capacitor took pixel 0's difference from a schematic pixel to 0.02 mV. The 2.5 mV by
+which a drawn 5 nA pixel read under a schematic one (Drawn core above) was row order: the drawn one followed a
+50 nA row. Image lag below gives the fixes.
+
+Image lag
+---------
+
+The lag bench reads drawn pixel 1 at 5 nA after pixel 0 at 5 nA and after pixel 0 at 50 nA, and drawn pixel
+0 at 5 nA as the first row after a 10 us reset against its reading in the next frame. Its figures on the
+extracted core (`signoff sim signoff/readout.toml lag --corner tt,ss_cold,ff_hot -j 2`), before the changes
+below (commit dc0beda) and after them (commit bb58b75):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - lag_pct before
+     - lag_pct after
+     - 5 nA after 50 nA, after
+     - First row after reset, after
+     - VISO at CLAMP fall, after
+   * - tt
+     - 2.96%
+     - 0.014%
+     - -0.064 mV
+     - -0.034 mV
+     - 0.62 mV low
+   * - ss_cold
+     - 2.26%
+     - 0.023%
+     - +0.091 mV
+     - -0.018 mV
+     - 0.48 mV low
+   * - ff_hot
+     - 3.41%
+     - 0.052%
+     - -0.261 mV
+     - +0.048 mV
+     - 0.77 mV low
+
+COL floating between rows
+   COL is now held between rows by a switch to VCOLH, the source of a replica of twenty Miso units on one
+   1 uA VBN unit, which is the density of Miso at 50 nA and so COL's level for a 5 nA row. The switch is a
+   0.42/0.15 um low-threshold NMOS on HOLD, which rises only after the Miso gate is pulled down and falls
+   before the gate rises. The level was chosen from scratch runs on branch holder at ff_hot on the extracted
+   core, each a reset followed by pixel 0 at 5 or 50 nA and pixel 1 at 5 nA, with CLAMP still closing at cycle
+   0. Held at the 2.5, 5 and 10 nA levels, a 5 nA row after a 50 nA row read +0.050, +0.083 and +0.144 mV
+   against one after a 5 nA row, and core_inl was 0.220, 0.218 and 0.222%. The 2.5 nA level needs forty replica units on VISO, which then stayed 1.45 mV low at the clamp
+   release, so the 5 nA level was kept.
+
+Miso gate switch conducting both ways
+   Mgaten and Mgateoff are now driven in non-overlapping phases by two cross-coupled NOR gates, each held by the
+   other's output two inverters later, and the pull-down can only turn on once the pass gate is off. VISO
+   then dips 29 to 36 mV at each row start on the extracted core, which is the Miso gate's own charge.
+
+VISO replica too weak for the holder's load
+   With the COL holder's replica on VISO and the VISO replica still at 1 uA, VISO was 4 to 5 mV low at the
+   clamp release at ff_hot on the extracted core (scratch runs on branch holder). At 2 uA with eight Miso units
+   and a thirty-two-unit level diode it is within 0.77 mV at every corner. The replica adds 1.8 uW and the
+   holder's replica another 1.8 uW, and the frame's column power at tt is 98.3 uW on the extracted core
+   (`signoff sim signoff/readout.toml frame --corner tt`, commit bb58b75).
+
+First row after a reset
+   The reset state held ISO high with every row on the dump, so COL crept on Miso alone for the whole reset,
+   and the first row read 13.3 mV high at tt on the extracted core (lag bench at commit dc0beda). The
+   sequencer now holds ISO low in its reset state, so the holder keeps COL at its level, and the first row
+   starts as any other row does.
+
+RESET_B beside the bias lines
+   Moving RESET_B away from pixel 0 first put it next to VBN, 3.7 fF apart, and each RESET_B edge kicked the
+   sinks of the first follower. The first row after a reset then read 2.2 mV low at ff_hot, and a 5 nA row after
+   a 50 nA row 0.74 mV high (scratch runs on branch holder, extracted core). A VSS line now runs between
+   RESET_B and VBN, and another between the gate drive's switched lines and the upper row of devices. The
+   extraction finds no capacitance from RESET_B to VBN or to pixel 0's mirror gate, and under 0.005 fF from
+   every line of the gate drive to that gate.
+
+Clamp closed while SFOUT returns
+   With CLAMP rising together with the reset at cycle 0, the clamp pulled CL back from the last row's level
+   to VCL while SFOUT was still rising, and the exchange left VCL off by up to 0.3 mV at the clamp release. A
+   5 nA row after a 50 nA row read +0.29 mV at tt, +0.46 mV at ss_cold and +0.08 mV at ff_hot (scratch runs
+   on branch holder, extracted core). CLAMP now closes at cycle 1, once SFOUT is back near its reset level. The
+   EXT hold switch was also widened from 0.84 to 4 um, because EXT's recharge through it left INT a few mV short
+   at cycle 1 after a bright row. The same figure at tt was -0.128 mV with the narrow switch and -0.039 mV with
+   the wide one.
+
+Bias lines kicked at every reset (open)
+   The first follower's sink couples SFOUT's reset step into VBN through about 5.6 fF (its overlap capacitance
+   and 1.3 fF of wire). After a 50 nA row VBN rises 8 mV more than after a 5 nA row at ff_hot, and VBP, VNW and
+   VCL follow and recover over about 150 ns, past the clamp release. An ideal copy of VBN on the follower's
+   sink took the ff_hot figure of a scratch run from -0.30 to -0.10 mV, so this is most of the -0.26 mV left
+   at ff_hot. Another -0.07 mV is pixel 0's own current on DUMP during pixel 1's row (DUMP 4.7 mV lower with
+   pixel 0 at 50 nA), which is crosstalk rather than memory.
 
 Model
 -----

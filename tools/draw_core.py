@@ -581,7 +581,6 @@ def draw_integrator(layout):
             else:
                 lines.strip(source, strip)
 
-
     # Upper row: COL holder and the Miso gate drive
     top = INTEGRATOR_HEIGHT - 0.3
     integrator.wire("met2", 2.0, UPPER_VDD_Y, BUS["VDD"], UPPER_VDD_Y, 0.3)
@@ -638,7 +637,7 @@ def draw_integrator(layout):
                     bridges.setdefault(net, []).append((device, strip))
                 else:
                     lines.strip(net, strip)
-    # One implant over each pair, since its devices sit closer than the implant spacing
+    # Each pair's bridge, and one implant over the pair, since its devices sit closer than the implant spacing
     for (left, first), (right, second) in bridges.values():
         integrator.box("met1", first.left, max(first.bottom, second.bottom), second.right, min(first.top, second.top))
         integrator.box("psdm", left.diff.left - 0.125, left.diff.bottom - 0.125, right.diff.right + 0.125,
