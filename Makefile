@@ -69,8 +69,9 @@ datasheet: rtl layout
 	$(SIGNOFF) sim signoff/readout.toml frame --corner tt --schematic -j 2 --out build/datasheet/frame
 	$(SIGNOFF) sim signoff/readout.toml settle --corner tt --schematic -j 1 --out build/datasheet/settle
 	$(SIGNOFF) sim signoff/core.toml core --corner tt --schematic -j 1 --out build/datasheet/core
+	$(SIGNOFF) sim signoff/readout.toml lag --corner tt --schematic -j 1 --out build/datasheet/lag
 	python3 tools/datasheet.py --run $(RUN)/signoff/readout --core $(RUN)/signoff/core \
-		--schematic build/datasheet/frame build/datasheet/settle build/datasheet/core \
+		--schematic build/datasheet/frame build/datasheet/settle build/datasheet/core build/datasheet/lag \
 		--label "$(RUN_LABEL)" --schematic-label "schematic run at tt, make datasheet"
 
 clean:

@@ -27,12 +27,12 @@ XMs7 S6 VCASC S7 VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.5
 XMs8 S7 VCASC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror unit replica
 
 * Isolation gate from a Miso replica
-* The replica runs eight Miso units at 2 uA, which is the density of Miso at 250 nA. Each row start charges
-* the Miso gate from VISO, and VISO also carries the COL holder's replica, so with half this current the
-* drawn core's VISO was still 4 to 5 mV low 75 ns after ISO rises at ff_hot.
-XMpi VISO VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two VBP units, 2 uA
-XMiso VISO VISO COLREF VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ eight Miso units, source at the COL level
-* COLREF is the COL level: thirty-two Miso units as one diode put it near 0.45 V at ss_cold, and it falls with
+* The replica runs twelve Miso units at 3 uA, which is the density of Miso at 250 nA. Each row start charges
+* the Miso gate from VISO, and VISO also carries the COL holder's replica. At 1 uA the drawn core's VISO was
+* still 4 to 5 mV low 75 ns after ISO rises at ff_hot, and at 2 uA 1.02 mV low at ff with 1.62 V and 85 C.
+XMpi VISO VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 m=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ three VBP units, 3 uA
+XMiso VISO VISO COLREF VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twelve Miso units, source at the COL level
+* COLREF is the COL level: forty-eight Miso units as one diode put it near 0.45 V at ss_cold, and it falls with
 * the threshold towards ff_hot, where the mirror output still needs only about 0.16 V.
-XMlevel COLREF COLREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=32 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four per replica unit
+XMlevel COLREF COLREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=48 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four per replica unit
 .ends

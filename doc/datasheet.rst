@@ -36,15 +36,15 @@ Block diagram
      - Function
    * - pixel
      - circuits/pixel.spice
-     - SBDI input device MP1 with its half of the shared amplifier (MPi, MNl), cascode mirror with one input
-       and ten output units, steering pair to COL or DUMP
+     - SBDI input device MP1 with its half of the shared amplifier (MPi, MNl) and a 53 fF Miller capacitor
+       across it, cascode mirror with one input and ten output units, steering pair to COL or DUMP
    * - column_half
      - circuits/column_half.spice
      - the amplifier's shared half: tail into COMS, MPiL at VCOM, diode MNlL on COMG, well bias VNW
    * - integrator
      - circuits/integrator.spice
-     - isolation device Miso, 2 pF and switched 2 pF MIM capacitors, PMOS reset to VRST, DUMP holder, NMOS
-       follower in deep n-well
+     - isolation device Miso with its break-before-make gate drive, COL holder, 2 pF and switched 2 pF MIM
+       capacitors, PMOS reset to VRST, DUMP holder, NMOS follower in deep n-well
    * - cds
      - circuits/cds.spice
      - 1 pF clamp capacitor, clamp switch, PMOS follower, and the clamp level made from follower replicas so
@@ -132,8 +132,15 @@ Row timing
 
 The sequencer runs from a 40 MHz clock, 100 cycles a row and 16 rows a frame, which gives a 400 kHz row rate.
 CDS is taken in true order: the clamp releases after the reset, so reset kTC, reset charge injection and the
-follower offset cancel. While rst_n is low the sequencer holds RESET, CLAMP, ISO and SAMPLE asserted and every
-row on the dump, so INT, COL, CL and the sampler have DC paths.
+follower offset cancel. While rst_n is low the sequencer holds RESET, CLAMP and SAMPLE asserted, ISO low and
+every row on the dump. INT, CL and the sampler then have DC paths through their switches, and COL through its
+holder, so the first row after a reset starts exactly as every other row does.
+
+Whenever ISO is low, COL is held at its level for a 5 nA row (the source of a twenty-unit replica of Miso on
+VISO), so a row starts from the same COL whatever the row before it read. The Miso gate is switched in
+non-overlapping phases: at a row start the holder and the gate's pull-down open before the pass gate from VISO
+closes, and at the row end the pass gate opens first. VISO is therefore never shorted, and it recovers from
+the Miso gate's own charge before the clamp releases.
 
 .. list-table::
    :header-rows: 1
@@ -143,7 +150,10 @@ row on the dump, so INT, COL, CL and the sampler have DC paths.
      - Event
    * - 0
      - 0 ns
-     - ROW[k] rises and ROW_B[k] falls, ISO rises, RESET_B falls, CLAMP rises
+     - ROW[k] rises and ROW_B[k] falls, ISO rises, RESET_B falls
+   * - 1
+     - 25 ns
+     - CLAMP rises, once SFOUT is back near its reset level
    * - 2
      - 50 ns
      - RESET_B rises
@@ -176,7 +186,9 @@ Operating conditions
    * - Detector set point VCOM
      - 0.7 to 1.0 V
    * - Detector current
-     - 5 to 50 nA, with 20 MOhm and 2 pF at the detector
+     - 5 to 50 nA
+   * - Detector capacitance
+     - 0.5 to 10 pF (the benches use 2 pF with a 20 MOhm shunt)
    * - Integration
      - 2 us in a 2.5 us row
    * - Output load
@@ -369,15 +381,29 @@ from that limit.
 
 .. results end
 
-Row memory
-----------
+Image lag and loop margins
+--------------------------
 
-A dim row read after a bright one reads low. The column line COL floats between rows at the last row's level,
-and at 5 nA it is still settling when the clamp releases, so part of that charge comes out of INT after the
-reference is taken. A 5 nA row after a 50 nA row read 2.2 mV lower than after a 5 nA row at tt, 1.4 mV at
-ss_cold and 3.2 mV at ff_hot, on the extracted core in scratch runs of sixteen rows (Design failures, Row
-memory). The effect is inside the inl row, and the frame's INL above is read in alternating low and high order,
-so it includes it. The model has no term for it.
+A reading must not depend on the row before it. The lag bench reads drawn pixel 1 at 5 nA after pixel 0 at
+5 nA and after pixel 0 at 50 nA, and drawn pixel 0 at 5 nA as the first row after a 10 us reset against the same
+pixel in the next frame, after a 5 nA row. lag_pct is the larger of the two differences as a share of full
+scale, on the extracted core. The same runs give viso_settling, VISO at the clamp release against its level
+before the row. The SBDI loop's margins come from the loop bench on the schematic pixel, with the drawn pixel's
+wiring on the amplifier output. The table gives the worst figure at each corner and the condition where it
+occurs:
+
+.. margins start
+
+.. margins end
+
+What remains of the lag is mostly the first follower's sink, which couples SFOUT's reset step into VBN, and
+pixel 0's own current on DUMP during the next row (Design failures, Image lag). The frame's INL is read in
+alternating low and high order, so it includes whatever lag is left. The model has no previous-row term.
+
+The loop holds its margin for detectors from 0.5 to 10 pF, because the pixel's Miller capacitor from the
+amplifier output to DET splits the detector node's pole from the amplifier's. The least margin over that range,
+the three corners and both VCOM ends is recorded in Runs outside CI (Detector capacitance, `make
+detector-range`). A detector outside that range has not been run.
 
 Model
 -----

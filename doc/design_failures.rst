@@ -86,7 +86,7 @@ Replica fractions off
 VISO slow after each row start
    Each row start charges the Miso gate from VISO. With a 250 nA replica VISO was still 14 mV low when
    integration began. A replica of four Miso units at 1 uA brought it within 0.1 mV on the schematic, but not
-   in the drawn integrator (see Row memory and Image lag). The replica now runs eight Miso units at 2 uA.
+   in the drawn integrator (see Row memory and Image lag). The replica now runs twelve Miso units at 3 uA.
 
 Output bit order of the co-simulation
    The Icarus bridge sends a vector most significant bit first, so the d_cosim output list begins with row 15.
@@ -344,9 +344,13 @@ Miso gate switch conducting both ways
 VISO replica too weak for the holder's load
    With the COL holder's replica on VISO and the VISO replica still at 1 uA, VISO was 4 to 5 mV low at the
    clamp release at ff_hot on the extracted core (scratch runs on branch holder). At 2 uA with eight Miso units
-   and a thirty-two-unit level diode it is within 0.77 mV at every corner. The replica adds 1.8 uW and the
-   holder's replica another 1.8 uW, and the frame's column power at tt is 98.3 uW on the extracted core
-   (`signoff sim signoff/readout.toml frame --corner tt`, commit bb58b75).
+   and a thirty-two-unit level diode it was within 0.77 mV at the three sign-off corners, and the frame's column
+   power at tt was 98.3 uW on the extracted core (`signoff sim signoff/readout.toml frame --corner tt`, commit
+   fb1b001). At the crossing ff_low_supply (ff, 1.62 V, 85 C) it was still 1.02 mV low (`signoff sim
+   benches/crossings.toml lag`, commit bbce382). The replica now runs twelve Miso units at 3 uA over a
+   forty-eight-unit level diode, and VISO is within 0.29 to 0.53 mV at the three corners and that crossing
+   (scratch copy of commit bbce382 with the change). The two replicas on VISO add 2 uA and 1 uA against the
+   first circuit's, about 5.4 uW at 1.8 V.
 
 First row after a reset
    The reset state held ISO high with every row on the dump, so COL crept on Miso alone for the whole reset,
@@ -377,7 +381,11 @@ Bias lines kicked at every reset (open)
    VCL follow and recover over about 150 ns, past the clamp release. An ideal copy of VBN on the follower's
    sink took the ff_hot figure of a scratch run from -0.30 to -0.10 mV, so this is most of the -0.26 mV left
    at ff_hot. Another -0.07 mV is pixel 0's own current on DUMP during pixel 1's row (DUMP 4.7 mV lower with
-   pixel 0 at 50 nA), which is crosstalk rather than memory.
+   pixel 0 at 50 nA), which is crosstalk rather than memory. A MIM capacitor from VBN to VSS in the bias block
+   was tried at 0.1, 0.2, 0.4 and 2 pF. It moved the figure positive at every corner rather than removing it: with
+   0.1 pF the worst lag_pct over the three corners was 0.056% (ss_cold), with 0.2 pF 0.089%, with 0.4 pF 0.137%,
+   and 2 pF gave 0.173% at ff_hot, against 0.054% without it (lag bench on the extracted core, scratch copies of
+   commit fb1b001). The capacitor was not kept.
 
 Model
 -----

@@ -169,8 +169,11 @@ shortest run that could show it, all on the schematic:
      - A circuit fault planted in a drawn block's schematic moves no extracted figure, because the frame, settle
        and core benches simulate the layout's devices.
      - breaks the fault check
-     - The circuit fault widens MP1 in the pixel as the one-pixel loop bench uses it (caught by loop_stability);
-       the layout fault sits in the layout script (the follower's well tap on VSS, caught by LVS).
+     - The circuit fault ties the compensation capacitor of the pixel, as the one-pixel loop bench uses it, to
+       VSS instead of DET (caught by loop_stability); the layout fault sits in the layout script (the follower's
+       well tap on VSS, caught by LVS). The first circuit fault, MP1 widened fourfold, no longer fails
+       loop_stability since the pixel has its compensation capacitor (Design failures, Planted loop fault
+       absorbed by the compensation).
      - the readout and core configurations' faults
    * - 19
      - Rows of 5 and 50 nA move the sampler by only 0.38 V at ss_cold, and the settle comparison passes a level
@@ -187,3 +190,73 @@ shortest run that could show it, all on the schematic:
      - No fault reruns the frame, and the two configurations run side by side. The CI run of commit 0ea3a12
        took 15 minutes on 8 cores, of which each extracted frame took about 12.
      - the CI run's time
+
+Review of the signed-off column
+-------------------------------
+
+The column that signed off at commit c04ad18 was read as netlists, benches, layout script, model and tests, and
+the claims that could be run were run in scratch copies. The findings below are the ones on the circuit and
+its layout. The lag figures come from benches/lag.sp on the extracted core, and the loop figures from the
+loop bench on the schematic pixel with the drawn pixel's wiring on GATE.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - Between rows COL floated at the last row's level, and every row start shorted VISO to VSS for an
+       inverter delay, because Mgaten turned on with ISO while Mgateoff still held the Miso gate through a
+       minimum inverter behind 12.7 fF of wire. A 5 nA row after a 50 nA row read 2.2 mV low at tt and 3.2 mV
+       at ff_hot (0.7% of full scale), inside the inl row, and no row measured it.
+     - hides a 0.7% artefact inside inl
+     - COL is held between rows at its 5 nA level from a replica of Miso; the Miso gate is driven in
+       non-overlapping phases, and the holder switches only while the gate is off; CLAMP closes at cycle 1,
+       after the reset has brought SFOUT back; the VISO replica runs at 3 uA. The lag bench read 2.96% at tt
+       before (commit dc0beda) and 0.014 to 0.054% over the three corners after (Design failures, Image lag).
+     - project row lag_pct at every corner on the extracted core; model_agreement
+   * - 22
+     - The loop's margin was 45.8 degrees at ss_cold and VCOM 1.0 V with the drawn GATE wiring, and over 20
+       mismatch samples there it ran from 43.0 to 48.2 degrees, six samples under 45.
+     - endangers loop_stability
+     - A 53 fF MIM capacitor from GATE to DET splits the DET and GATE poles. The least margin at the three
+       corners and both VCOM ends is 56.6 degrees, and the 20 samples ran from 52.3 to 59.1 degrees (Runs
+       outside CI, Detector capacitance).
+     - rows loop_stability and loop_common_mode; project rows loop_mismatch and loop_common_mode_mismatch
+       (20 samples at ss_cold and VCOM 1.0 V, every sample)
+   * - 23
+     - MPiL was one twelve-finger device with minimum well margins, unlike the pixels' four-finger MPi;
+       RESET_B ran 1 um from pixel 0's mirror gate (0.62 fF), so a pixel read first after the reset release
+       read 1.1 to 2.4% high; the met3 buses covered two of the thirteen mirror units.
+     - hides systematic offset and gain error
+     - The column half repeats the pixel's amplifier well five times, three holding MPiL's copies and two
+       dummies; VSS lines separate RESET_B from pixel 0 and from VBN, and the extraction finds no coupling from
+       RESET_B to the mirror gate; the core is 92 um wide and its buses run right of the mirror row.
+     - core DRC and LVS; core_inl; the lag bench's first row after a reset
+   * - 29
+     - The reset state kept ISO high, so a COL holder that acts only while ISO is low would leave COL on Miso
+       alone through the reset. The first row after a 10 us reset read 13.3 mV high at tt on the extracted
+       core (lag bench, commit dc0beda), hidden in every other bench by a lead-in row.
+     - hides a first-row error
+     - The sequencer holds ISO low in its reset state, so the holder keeps COL at its level and the first row
+       starts as any other row. The same reading is -0.034 mV at tt after the change (commit bb58b75).
+     - project row lag_pct; the sequencer's testbench, whose reference model holds ISO low in reset
+   * - 31
+     - VISO within 10 mV at the row start cannot be reached, because the Miso gate's own charge dips VISO 25 to
+       30 mV whatever the drive timing.
+     - unreachable target
+     - VISO must be back within 1 mV of its level when CLAMP falls. It dips 29 to 36 mV at each row start and
+       is 0.48 to 0.77 mV low at CLAMP fall over the three corners (commit bb58b75).
+     - project row viso_settling, from the lag bench at every corner
+   * - 33
+     - The loop's dominant pole was the bench detector's 2 pF. With 0.5 pF the margin was 32.3 degrees at
+       ss_cold and VCOM 1.0 V, so a smaller detector makes the column ring.
+     - endangers bias_stability and the readings with a smaller detector
+     - The Miller capacitor of finding 22. From 0.5 to 10 pF the loop holds at least 54.6 degrees at every
+       corner and both VCOM ends, and the datasheet states that range.
+     - `make detector-range`, recorded in Runs outside CI, Detector capacitance
+

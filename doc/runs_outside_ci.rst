@@ -16,7 +16,8 @@ detector fixture takes its capacitance as a parameter (cdet, 2 pF in every bench
 `signoff sim signoff/readout.toml loop --corner tt,ss_cold,ff_hot --at vcom=0.7,1.0 --at cdet=0.5p,1p,2p,5p,10p
 --samples 0 -j 2`
 
-It ran at commit 15c6d54 in 4 min 39 s. The loop bench simulates the schematic pixel and column half, with
+It ran at commit 15c6d54 in 4 min 39 s, and again at commit bbce382, after the COL holder and the new
+reset state were merged, with the same figures to 0.1 degree. The loop bench simulates the schematic pixel and column half, with
 the drawn pixel's wiring on GATE taken from the core's extraction at that commit. Each cell gives
 phase_margin_deg and common_mode_deg in degrees at the worse VCOM end, which was 1.0 V in every case. Both
 rows ask at least 45 degrees.

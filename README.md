@@ -6,7 +6,9 @@ loop that never stops, and a cascode mirror copies the detector current ten time
 complementary steering pair sends it either onto the column line COL or onto a dump line held at COL's level, so
 the mirror never sees a transient. The selected row discharges a shared 2 pF integrator (4 pF with CAP4P) for
 2 us, and a clamp-capacitor CDS stage and a dynamically discharged follower hand the result to a 2 pF sampler
-within 400 ns. A 40 MHz SystemVerilog sequencer runs the rows.
+within 400 ns. Between rows, and through the sequencer's reset state, COL is held at its 5 nA level, so no
+reading depends on the row before it. A Miller capacitor across each pixel's amplifier keeps the loop stable for
+detectors from 0.5 to 10 pF. A 40 MHz SystemVerilog sequencer runs the rows.
 
 The structure follows the switch-current integration readout of "A New Cryogenic CMOS Readout Structure for
 Infrared Focal Plane Array" (section II), scaled to a 1.8 V process, with true CDS order and current steering.
@@ -90,6 +92,7 @@ failed is on the open list in signoff/pending, which `make test` prints.
 | `make flow` | takes the sequencer through the stock OpenROAD flow on sky130hd and times it with OpenSTA at slow and fast |
 | `make datasheet` | runs the frame, settle and core benches at tt on the schematic core, then writes the results tables of doc/datasheet.rst and this README and the frame and noise plots from the last sign-off run (RUN=folder, RUN_LABEL=its name) |
 | `make wrong-start` | runs the bias bench from a wrong start (uic), whose start check must print no figure |
+| `make detector-range` | runs the loop bench with detectors of 0.5, 1, 2, 5 and 10 pF at the three corners and both VCOM ends |
 
 The tools used are ngspice 45 with Icarus Verilog 13 (co-simulation through d_cosim, and the sequencer's
 testbench), Magic, Netgen and KLayout for the drawn core, OpenROAD-flow-scripts under $FLOW_HOME with Yosys,
