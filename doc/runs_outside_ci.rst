@@ -123,7 +123,8 @@ Pixel and column half
 
 Commands: `signoff sim benches/crossings.toml bias --corner ff_low_supply,ss_passives_low,ff_passives_high
 --at vcom=0.7,1.0`, the same for loop with --samples 0, and the same without --at for spread and mirror (50
-samples each), all at commit 15c6d54.
+samples each), all at commit bbce382. The bias and loop figures are those of commit 15c6d54 to the last digit
+shown; spread and mirror moved slightly with the holder's new bench timing.
 
 .. list-table::
    :header-rows: 1
@@ -150,14 +151,14 @@ samples each), all at commit 15c6d54.
      - 59.6 (1.0 V)
    * - spread.offset_mv, mean and 3 sigma
      - within 40 mV
-     - -10.6 to 6.1
-     - -1.9 to 15.4
-     - -9.3 to 7.1
+     - -10.3 to 6.4
+     - -1.9 to 15.9
+     - -9.0 to 7.3
    * - mirror.gain, sigma over mean
      - at most 5%
-     - 1.18%
-     - 1.68%
-     - 1.18%
+     - 1.19%
+     - 1.75%
+     - 1.19%
 
 No pixel figure leaves its limit at a crossing. The pixel's compensation capacitor is the only resistor or
 capacitor of the kit in the pixel and column half, so ss_passives_low gives the same bias figures as ss_cold and
@@ -167,9 +168,10 @@ loop figures include the drawn pixel's wiring on the amplifier output, which the
 Integration stage, readout chain and drawn core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Commands: `signoff sim benches/crossings.toml settle --corner ff_low_supply,ss_passives_low,ff_passives_high`
-and `signoff sim benches/core_crossings.toml core` at the same corners. benches/core_crossings.toml adds the
-same three corners to the core configuration. Both benches simulate the extracted core.
+Commands: `signoff sim benches/crossings.toml settle lag --corner ff_low_supply,ss_passives_low,ff_passives_high
+--samples 0` and `signoff sim benches/core_crossings.toml core` at the same corners, both at commit ce50da0.
+benches/core_crossings.toml adds the same three corners to the core configuration. The three benches simulate
+the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -181,24 +183,41 @@ same three corners to the core configuration. Both benches simulate the extracte
      - ff_passives_high
    * - settle.error_mv
      - at most 2 mV
-     - 0.108
+     - 0.106
      - 0.001
-     - 0.039
+     - 0.038
    * - sampler step of the 5 nA row
      - at least 0.5 V
-     - 0.625 V
-     - 0.644 V
-     - 0.628 V
+     - 0.630 V
+     - 0.649 V
+     - 0.632 V
    * - core.inl_pct
      - at most 1%
-     - 0.238
-     - 0.224
-     - 0.257
+     - 0.222
+     - 0.150
+     - 0.249
+   * - lag.lag_pct
+     - at most 0.2%
+     - 0.078
+     - 0.021
+     - 0.007
+   * - lag.viso_error_mv
+     - at most 1 mV
+     - 0.53
+     - 0.37
+     - 0.34
+
+The lag at ff_low_supply is the first row after a reset, which reads 0.39 mV higher than the same pixel in
+the next frame; a 5 nA row after a 50 nA row reads 0.24 mV low there. With the VISO replica at 2 uA (commit
+bbce382) the same run gave 1.02 mV of VISO error at ff_low_supply, over the viso_settling row's 1 mV, which is
+why the replica now runs at 3 uA. The faster replica took the lag there from 0.047% to 0.078%, mostly in the
+first row after a reset, which stays inside the lag row's 0.2%; the cause of that shift has not been traced.
 
 The 4 pF setting
 ~~~~~~~~~~~~~~~~
 
-Command: `signoff sim signoff/readout.toml frame --corner ss_cold,ff_hot --at cap4p=1`, on the extracted core.
+Command: `signoff sim signoff/readout.toml frame --corner ss_cold,ff_hot --at cap4p=1 --samples 0`, on the
+extracted core, at commit ce50da0.
 Full scale halves with the second capacitor, as it should, and the frame stays linear.
 
 .. list-table::
@@ -208,11 +227,11 @@ Full scale halves with the second capacitor, as it should, and the frame stays l
      - ss_cold
      - ff_hot
    * - frame.full_scale_v (the stretch row four_pf asks at least 0.15 V at tt)
-     - 0.202 V
-     - 0.253 V
+     - 0.203 V
+     - 0.254 V
    * - frame.inl_pct
-     - 0.62%
-     - 0.36%
+     - 0.38%
+     - 0.33%
 
 Start from a wrong state
 ------------------------
