@@ -217,15 +217,16 @@ loop bench on the schematic pixel with the drawn pixel's wiring on GATE.
      - COL is held between rows at its 5 nA level from a replica of Miso; the Miso gate is driven in
        non-overlapping phases, and the holder switches only while the gate is off; CLAMP closes at cycle 1,
        after the reset has brought SFOUT back; the VISO replica runs at 3 uA. The lag bench read 2.96% at tt
-       before (commit dc0beda) and 0.014 to 0.054% over the three corners after (Design failures, Image lag).
+       before (commit dc0beda) and 0.018 to 0.055% over the three corners in the CI run of commit 1ee833a
+       (Design failures, Image lag).
      - project row lag_pct at every corner on the extracted core; model_agreement
    * - 22
      - The loop's margin was 45.8 degrees at ss_cold and VCOM 1.0 V with the drawn GATE wiring, and over 20
        mismatch samples there it ran from 43.0 to 48.2 degrees, six samples under 45.
      - endangers loop_stability
      - A 53 fF MIM capacitor from GATE to DET splits the DET and GATE poles. The least margin at the three
-       corners and both VCOM ends is 56.6 degrees, and the 20 samples ran from 52.3 to 59.1 degrees (Runs
-       outside CI, Detector capacitance).
+       corners and both VCOM ends is 56.6 degrees, and over the 20 samples the margin ran from 53.0 to 58.8
+       degrees and the common-mode margin from 54.3 to 59.5 (CI run of commit 1ee833a).
      - rows loop_stability and loop_common_mode; project rows loop_mismatch and loop_common_mode_mismatch
        (20 samples at ss_cold and VCOM 1.0 V, every sample)
    * - 23
@@ -243,14 +244,14 @@ loop bench on the schematic pixel with the drawn pixel's wiring on GATE.
        core (lag bench, commit dc0beda), hidden in every other bench by a lead-in row.
      - hides a first-row error
      - The sequencer holds ISO low in its reset state, so the holder keeps COL at its level and the first row
-       starts as any other row. The same reading is -0.034 mV at tt after the change (commit bb58b75).
+       starts as any other row. The same reading is -0.024 mV at tt after the change (CI run of commit 1ee833a).
      - project row lag_pct; the sequencer's testbench, whose reference model holds ISO low in reset
    * - 31
      - VISO within 10 mV at the row start cannot be reached, because the Miso gate's own charge dips VISO 25 to
        30 mV whatever the drive timing.
      - unreachable target
      - VISO must be back within 1 mV of its level when CLAMP falls. It dips 29 to 36 mV at each row start and
-       is 0.48 to 0.77 mV low at CLAMP fall over the three corners (commit bb58b75).
+       is 0.29 to 0.43 mV low at CLAMP fall over the three corners (CI run of commit 1ee833a).
      - project row viso_settling, from the lag bench at every corner
    * - 33
      - The loop's dominant pole was the bench detector's 2 pF. With 0.5 pF the margin was 32.3 degrees at

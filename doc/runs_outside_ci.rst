@@ -83,7 +83,8 @@ Mismatch moves GATE's level and MP1's transconductance. The rows loop_mismatch a
 20 samples at ss_cold and VCOM 1.0 V, where the margin was least before the capacitor (`signoff sim
 signoff/readout.toml loop --corner ss_cold --at vcom=1.0 --samples 20 -j 2`, commit 15c6d54, 3 min 3 s). Over
 the samples, phase_margin_deg ran from 52.3 to 59.1 degrees (sigma 1.7) and common_mode_deg from 54.9 to 58.7
-degrees (sigma 1.3), so every sample holds 45 degrees. Before the capacitor, the design review of the signed-off
+degrees (sigma 1.3), so every sample holds 45 degrees. In the CI run of commit 1ee833a the same rows ran from
+53.0 to 58.8 and from 54.3 to 59.5 degrees. Before the capacitor, the design review of the signed-off
 column found 43.0 to 48.2 degrees there (run at commit c04ad18), with six samples under 45.
 
 Crossings

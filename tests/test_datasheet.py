@@ -88,3 +88,10 @@ def test_a_corner_that_was_not_run_says_so(tmp_path):
 def test_a_corner_cell_keeps_its_condition():
     assert corner_cell(FLOOR, (47.5, "ss_cold vcom=1.0")) == "47.5 deg (vcom=1.0)"
     assert corner_cell(CEILING, (0.04, "tt")) == "0.04 mV"
+
+
+def test_a_corner_outside_the_rows_own_is_not_called_missing(tmp_path):
+    lines = ["loop_mismatch,ss_cold vcom=1.0 sample 1,53.0,deg,schematic"]
+    found = dict((row["name"], cells) for row, cells in by_corner("signoff/readout.toml", _run(tmp_path, lines)))
+    assert found["loop_mismatch"]["ss_cold"] == (53.0, "ss_cold vcom=1.0 sample 1")
+    assert corner_cell(FLOOR, found["loop_mismatch"]["tt"]) == "not a corner of the row"

@@ -28,7 +28,7 @@ README_END = "<!-- results end -->"
 MARGINS_START = ".. margins start"
 MARGINS_END = ".. margins end"
 # Rows that the datasheet also gives corner by corner
-BY_CORNER = ["lag_pct", "loop_stability", "loop_common_mode", "loop_mismatch", "loop_common_mode_mismatch"]
+BY_CORNER = ["lag_pct", "viso_settling", "loop_stability", "loop_common_mode", "loop_mismatch", "loop_common_mode_mismatch"]
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 LOGIC = {"sequencer": ("Icarus", "one logic run"), "sequencer_flow": ("OpenROAD and OpenSTA", "slow and fast Liberty corners")}
 
@@ -156,7 +156,7 @@ def table(config, run, schematic, label, schematic_label):
 
 
 def by_corner(config, run):
-    """(row, {corner: (value, where) or None}) for each row of BY_CORNER, the worst figure at each corner."""
+    """(row, {corner: (value, where), None or "outside"}) for each row of BY_CORNER, the worst figure at each corner."""
     found = values(run)
     table = []
     for row in rows(config):
@@ -164,6 +164,9 @@ def by_corner(config, run):
             continue
         cells = {}
         for corner in CORNERS:
+            if corner not in row.get("corners", CORNERS):
+                cells[corner] = "outside"
+                continue
             here = [(where, value) for where, value in found.get(row["name"], []) if re.match(rf"{corner}([\s,]|$)", where)]
             cells[corner] = worst(row, here)[:2] if here else None
         table.append((row, cells))
@@ -171,6 +174,8 @@ def by_corner(config, run):
 
 
 def corner_cell(row, cell):
+    if cell == "outside":
+        return "not a corner of the row"
     if cell is None:
         return "not run"
     value, where = cell
@@ -222,7 +227,8 @@ def markdown(lines, label, corners=()):
         status = {"pass": "met", "fail": "unmet"}.get(entry["status"], entry["status"])
         out.append(f"| {entry['about']} ({name}) | {entry['limit']} | {entry['worst']} | {entry['where']} | {entry['source']} | {status} |")
     if corners:
-        out += ["", "Image lag and the loop's margins at each corner (worst condition there, same run):", ""]
+        out += ["", "Image lag and the loop's margins at each corner, the worst condition there in the same run. The lag and",
+                "VISO rows read the extracted core, the loop rows the schematic pixel with the drawn pixel's wiring on GATE:", ""]
         out += corners_markdown(corners)
     return "\n".join(out + ["", README_END])
 
