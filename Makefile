@@ -24,9 +24,10 @@ layout-picture: layout
 pytest:
 	python3 -m pytest -q tests
 
-# Every configuration, whole and side by side; the readout takes most cores, since its frames are the longest
-# runs. The logs are printed after the verdicts are in, then the open items.
-CORES_readout ?= 6
+# Every configuration, whole and side by side. The readout takes all eight cores, because the core's runs end
+# within its first few minutes and the readout's runs are CPU-bound for twenty. The logs are printed after the
+# verdicts are in, then the open items.
+CORES_readout ?= 8
 CORES ?= 2
 
 signoff: rtl layout
