@@ -28,8 +28,7 @@ XMs8 S7 VCASC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.
 
 * Isolation gate from a Miso replica
 * The replica runs twelve Miso units at 3 uA, which is the density of Miso at 250 nA. Each row start charges
-* the Miso gate from VISO, and VISO also carries the COL holder's replica. At 1 uA the drawn core's VISO was
-* still 4 to 5 mV low 75 ns after ISO rises at ff_hot, and at 2 uA 1.02 mV low at ff with 1.62 V and 85 C.
+* the Miso gate from VISO, which must be back within 1 mV by the clamp release, also at ff with 1.62 V and 85 C.
 XMpi VISO VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 m=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ three VBP units, 3 uA
 XMiso VISO VISO COLREF VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twelve Miso units, source at the COL level
 * COLREF is the COL level: forty-eight Miso units as one diode put it near 0.45 V at ss_cold, and it falls with

@@ -684,8 +684,9 @@ def draw_integrator(layout):
     lines.strip("VCOLH", sink.drain[0])
     to_rail(sink.source[0], "VSS")
 
-    # Single devices: (x, w, l, lvt, gate, source, drain); a gate is taken out on its left unless its x is
-    # negative. Each series pair of the NOR gates meets on a met1 bridge (ON_MID, OFF_MID).
+    # Single devices: (x, w, l, lvt, gate, source, drain). Each series pair of the NOR gates meets on a met1
+    # bridge (ON_MID, OFF_MID); the upper device of a pair takes its gate out on its right, clear of the bridge,
+    # and every other device on its left.
     nmos = [(31.6, 0.42, 0.15, True, "HOLD", "VCOLH", "COL"),
             (33.4, 0.42, 0.15, False, "ISO", "VSS", "ISO_B"),
             (34.9, 0.42, 0.15, False, "ISO_B", "VSS", "ON"), (36.4, 0.42, 0.15, False, "HOLD", "VSS", "ON"),
@@ -695,8 +696,8 @@ def draw_integrator(layout):
             (46.9, 0.42, 0.15, False, "OFF", "VSS", "GATE"), (48.4, 1, 0.15, True, "ON", "GATE", "VISO")]
     pmos = [(50.6, 1, 0.35, True, "ON_B", "GATE", "VISO"),
             (52.3, 0.84, 0.15, False, "ISO", "VDD", "ISO_B"),
-            (53.8, 1.26, 0.15, False, "HOLD", "VDD", "ON_MID"), (-54.8, 1.26, 0.15, False, "ISO_B", "ON_MID", "ON"),
-            (56.9, 1.26, 0.15, False, "ON_D", "VDD", "OFF_MID"), (-57.9, 1.26, 0.15, False, "ISO", "OFF_MID", "OFF"),
+            (53.8, 1.26, 0.15, False, "HOLD", "VDD", "ON_MID"), (54.8, 1.26, 0.15, False, "ISO_B", "ON_MID", "ON"),
+            (56.9, 1.26, 0.15, False, "ON_D", "VDD", "OFF_MID"), (57.9, 1.26, 0.15, False, "ISO", "OFF_MID", "OFF"),
             (60.0, 0.84, 0.15, False, "ON", "VDD", "ON_B"), (61.5, 0.84, 0.15, False, "ON_B", "VDD", "ON_D"),
             (63.0, 0.84, 0.15, False, "OFF", "VDD", "OFF_B"), (64.5, 0.84, 0.15, False, "OFF_B", "VDD", "HOLD")]
     well_left, well_right, tap_y = 49.9, 65.8, snap(UPPER_Y + 1.71)
@@ -705,8 +706,8 @@ def draw_integrator(layout):
     bridges = {}
     for is_pmos, devices in ((False, nmos), (True, pmos)):
         for x, w, l, lvt, gate, source, drain in devices:
-            device = mos(integrator, abs(x), UPPER_Y, w, l, pmos=is_pmos, lvt=lvt, flip=True)
-            lines.gate(gate, device, x - 0.4 if x > 0 else device.diff.right + 0.4)
+            device = mos(integrator, x, UPPER_Y, w, l, pmos=is_pmos, lvt=lvt, flip=True)
+            lines.gate(gate, device, device.diff.right + 0.4 if source.endswith("_MID") else x - 0.4)
             for net, strip in ((source, device.source[0]), (drain, device.drain[0])):
                 if net in ("VSS", "VDD"):
                     to_rail(strip, net)
