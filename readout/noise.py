@@ -1,8 +1,9 @@
 """Noise of a reset integrator and its sampled readout chain, from .noise spectra.
 
 A current noise of one-sided density S_i(f) integrated on a capacitor over a window T leaves a charge whose
-variance is the integral of S_i(f) (sin(pi f T) / (pi f))^2. A sampled voltage keeps the whole integral of its
-density. Both are input-referred as electrons at the detector by the mirror gain.
+variance is the integral of S_i(f) (sin(pi f T) / (pi f))^2. A voltage sampled once keeps the whole integral
+of its density, and one sampled twice, T apart, and differenced (CDS) keeps the integral of S(f) 4 sin^2(pi f T).
+All are input-referred as electrons at the detector by the mirror gain.
 """
 
 import numpy as np
@@ -13,7 +14,7 @@ ELECTRON = 1.602176634e-19
 def _checked(freq, density):
     freq = np.asarray(freq, dtype=float)
     density = np.asarray(density, dtype=float)
-    if freq.ndim != 1 or freq.shape != density.shape or len(freq) < 2:
+    if freq.ndim != 1 or density.ndim not in (1, 2) or density.shape[-1] != len(freq) or len(freq) < 2:
         raise ValueError("a spectrum needs matching frequency and density lists of two points or more")
     if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(density))):
         raise ValueError("a spectrum holds a value that is not a finite number")
@@ -24,27 +25,47 @@ def _checked(freq, density):
     return freq, density
 
 
+def _result(values):
+    return float(values) if np.ndim(values) == 0 else values
+
+
 def sampled_variance(freq, density):
-    """Integral of a one-sided power density (V^2/Hz) over the spectrum's span."""
+    """Integral of a one-sided power density (V^2/Hz) over the spectrum's span; one a row for a 2-D density."""
     freq, density = _checked(freq, density)
-    return float(np.trapezoid(density, freq))
+    return _result(np.trapezoid(density, freq, axis=-1))
+
+
+def _weighted(freq, density, interval, response, mean):
+    """Integral of a density times a response with nulls every 1/interval.
+
+    The density is interpolated on log axes onto a fine grid; above 20/interval the response's sin^2 is
+    averaged to 1/2.
+    """
+    freq, density = _checked(freq, density)
+    if not interval > 0:
+        raise ValueError("the interval must be positive")
+    edge = min(20 / interval, freq[-1])
+    grid = np.union1d(np.geomspace(freq[0], freq[-1], 4000), np.linspace(freq[0], edge, 20000))
+    position = np.interp(np.log(grid), np.log(freq), np.arange(len(freq)))
+    below = np.minimum(position.astype(int), len(freq) - 2)
+    share = position - below
+    floor = np.max(density, axis=-1, keepdims=True) * 1e-30 + 1e-300
+    logarithm = np.log(density + floor)
+    values = np.exp(logarithm[..., below] * (1 - share) + logarithm[..., below + 1] * share)
+    weight = np.where(grid <= edge, response(grid), mean(grid))
+    return _result(np.trapezoid(values * weight, grid, axis=-1))
 
 
 def window_variance(freq, density, window):
-    """Variance of the charge that a current noise (A^2/Hz, one-sided) leaves over an integration window (s).
+    """Variance of the charge that a current noise (A^2/Hz, one-sided) leaves over an integration window (s)."""
+    return _weighted(freq, density, window, lambda f: (np.sin(np.pi * f * window) / (np.pi * f)) ** 2,
+                     lambda f: 0.5 / (np.pi * f) ** 2)
 
-    The density is interpolated on log axes onto a fine grid, since the window's response has its nulls every
-    1/window; above 20/window the response is averaged (sin^2 = 1/2).
-    """
-    freq, density = _checked(freq, density)
-    if window <= 0:
-        raise ValueError("the integration window must be positive")
-    edge = min(20 / window, freq[-1])
-    grid = np.union1d(np.geomspace(freq[0], freq[-1], 4000), np.linspace(freq[0], edge, 20000))
-    floor = np.max(density) * 1e-30 + 1e-300
-    values = np.exp(np.interp(np.log(grid), np.log(freq), np.log(density + floor)))
-    response = np.where(grid <= edge, (np.sin(np.pi * grid * window) / (np.pi * grid)) ** 2, 0.5 / (np.pi * grid) ** 2)
-    return float(np.trapezoid(values * response, grid))
+
+def cds_variance(freq, density, interval):
+    """Variance of the difference of two samples of a voltage noise (V^2/Hz, one-sided) taken interval (s) apart."""
+    return _weighted(freq, density, interval, lambda f: 4 * np.sin(np.pi * f * interval) ** 2,
+                     lambda f: np.full_like(f, 2.0))
 
 
 def electrons(charge_variance, gain):
