@@ -8,6 +8,7 @@ import pytest
 from readout import model_bench
 from readout.model import (Model, agreement, fit_chain, fit_integration, fit_lag, fit_mirror, linearity,
                            row_charge)
+from test_noise_post import write_bench
 
 CASES = Path(__file__).parent / "cases"
 FIT_CURRENTS = np.array([3, 7, 13, 22, 36, 55]) * 1e-9
@@ -227,7 +228,7 @@ def test_a_saved_model_round_trips_and_a_missing_term_fails(tmp_path):
 
 
 class SpectraBench(model_bench.Bench):
-    """The noise run's files written by hand: white current noise into a 2 pF INT, a white chain."""
+    """The noise run's files written by hand, as the noise post-processing's tests write them."""
 
     def __init__(self, folder):
         folder.mkdir(exist_ok=True)
@@ -237,16 +238,7 @@ class SpectraBench(model_bench.Bench):
 
     def run(self, name, extra, prefix, folder=None):
         folder.mkdir()
-        freq = np.geomspace(1, 1e10, 201)
-        impedance = 1 / (2j * np.pi * freq * 2e-12)
-        white = np.full_like(freq, 1e-8)
-        np.savetxt(folder / "pixel_noise.txt", np.column_stack([freq, 3e-14 * np.abs(impedance)]))
-        np.savetxt(folder / "pixel_node.txt", np.column_stack([freq, impedance.real, impedance.imag]))
-        np.savetxt(folder / "chain_sample.txt", np.column_stack([freq, white / np.sqrt(1 + (freq / 1e7) ** 2)]))
-        np.savetxt(folder / "chain_clamp.txt", np.column_stack([freq, white / np.sqrt(1 + (freq / 1e8) ** 2)]))
-        unit = np.ones_like(freq)
-        zero = np.zeros_like(freq)
-        np.savetxt(folder / "chain_gain.txt", np.column_stack([freq, unit, zero, freq, unit, zero, freq, 0.9 * unit, zero]))
+        write_bench(folder)
 
 
 def test_the_noise_is_referred_by_the_fitted_gain_and_capacitance(tmp_path):
