@@ -2,8 +2,8 @@
 
 * Each noise run takes its own copy, so that no device of one run reaches the output of another. The gate
 * levels are the parameters (0 or 1), each driven through its own kit buffer, and the drivers are named by
-* the gates they drive so that their noise is counted where it enters. The deck holds INT and CL at their
-* levels from outside, through inductors on xNAME.xint.int and xNAME.xcds.cl.
+* the gates they drive so that their noise is counted where it enters. The deck holds INT, and CL while the
+* clamp is open, at their levels from outside, through inductors on xNAME.xint.int and xNAME.xcds.cl.
 .subckt noise_column VSS idet=50n irest=27.5n row=0 iso=0 reset=0 clamp=0 disch=0 sample=0
 
 * Supplies and pins

@@ -2,7 +2,8 @@
 
 A current noise of one-sided density S_i(f) integrated on a capacitor over a window T leaves a charge whose
 variance is the integral of S_i(f) (sin(pi f T) / (pi f))^2. A voltage sampled once keeps the whole integral
-of its density, and one sampled twice, T apart, and differenced (CDS) keeps the integral of S(f) 4 sin^2(pi f T).
+of its density, and one sampled twice, T apart, and differenced (CDS) keeps the integral of S(f) 4 sin^2(pi f T)
+where both samples see the same density.
 All are input-referred as electrons at the detector by the mirror gain.
 """
 
@@ -62,10 +63,23 @@ def window_variance(freq, density, window):
                      lambda f: 0.5 / (np.pi * f) ** 2)
 
 
-def cds_variance(freq, density, interval):
-    """Variance of the difference of two samples of a voltage noise (V^2/Hz, one-sided) taken interval (s) apart."""
-    return _weighted(freq, density, interval, lambda f: 4 * np.sin(np.pi * f * interval) ** 2,
-                     lambda f: np.full_like(f, 2.0))
+def cds_variance(freq, density, interval, stored=None):
+    """Variance of the difference of two samples of a voltage noise (V^2/Hz, one-sided) taken interval (s) apart.
+
+    density is the noise of the later sample and stored that of the earlier one, where the circuit filters
+    them differently; both are in phase below their bandwidths, where the difference cancels. The integrand
+    (sqrt(density) - sqrt(stored))^2 + 4 sqrt(density stored) sin^2(pi f T) is 4 density sin^2(pi f T) when
+    the two are equal.
+    """
+    freq, density = _checked(freq, density)
+    if stored is None:
+        stored = density
+    _, stored = _checked(freq, stored)
+    if stored.shape != density.shape:
+        raise ValueError("the two samples' spectra differ in shape")
+    mismatch = sampled_variance(freq, (np.sqrt(density) - np.sqrt(stored)) ** 2)
+    return mismatch + _weighted(freq, np.sqrt(density * stored), interval,
+                                lambda f: 4 * np.sin(np.pi * f * interval) ** 2, lambda f: np.full_like(f, 2.0))
 
 
 def electrons(charge_variance, gain):

@@ -41,7 +41,7 @@ GROUPS = {
     "mirror": (r"xpixel\.xmirror\.(xmin|xmcin|xmout\d|xmcout|xmsel|xmdump)\.", r"xdrive_row\.", r"xdrive_row_b\."),
     "column": (r"xrest\.", r"xint\.(?!xmsf\.|xmsfsink\.)", r"xdrive_iso\.", r"xdrive_reset\.", r"xdrive_cap4p\."),
     "bias": (r"xbias\.", r"xbias_chain\.", r"rcom$", r"rrst$", r"rclamp$"),
-    "integrator": (r"xint\.xmsf\.", r"xint\.xmsfsink\.",),
+    "integrator": (r"xint\.xmsf\.", r"xint\.xmsfsink\."),
     "clamp": (r"xcds\.", r"xdrive_clamp\."),
     "output": (r"xbuf\.", r"xsampler\.", r"xdrive_disch\.", r"xdrive_sample\."),
 }
@@ -160,70 +160,71 @@ def group_of(path, groups=GROUPS):
     return found[0]
 
 
-def physical(device):
-    """The block device that a vector stands for. The chain's bias copy is the column's one bias block."""
-    return re.sub(r"^xbias_chain\.", "xbias.", instance(device))
+def physical(path):
+    """The block device that an instance path stands for. The chain's bias copy is the column's one bias block."""
+    return re.sub(r"^xbias_chain\.", "xbias.", path)
 
 
-def _run(path, kind, weights):
-    """{physical device: variance} of one .noise run.
-
-    kind(instance path) names the device's weighting in weights, or None to leave the device out; each
-    weighting takes the frequencies and a power density a row.
-    """
+def _powers(path):
+    """(frequency, {instance path: power density}) of one .noise run, every device in exactly one source."""
     freq, spectra = device_spectra(path)
-    chosen = {}
+    powers = {}
     for device, density in spectra.items():
         try:
             group_of(instance(device))
         except ValueError as error:
             raise ValueError(f"{path}: {error}") from None
-        name = kind(instance(device))
-        if name is not None and np.any(density > 0):
-            chosen.setdefault(name, []).append((device, density))
-    variances = {}
-    for name, members in chosen.items():
-        power = np.array([density ** 2 for _, density in members])
-        for (device, _), variance in zip(members, weights[name](freq, power)):
-            variances[physical(device)] = variances.get(physical(device), 0.0) + float(variance)
-    return variances
+        if np.any(density > 0):
+            powers[instance(device)] = powers.get(instance(device), 0.0) + density ** 2
+    return freq, powers
 
 
-def table(folder, interval=CDS_INTERVAL, gain=MIRROR_GAIN, capacitance=None):
+def _weigh(powers, paths, weighting):
+    """{physical device: variance} of the chosen paths, weighted a row at a time."""
+    paths = sorted(paths)
+    if not paths:
+        return {}
+    variances = np.atleast_1d(weighting(np.array([powers[path] for path in paths])))
+    found = {}
+    for path, variance in zip(paths, variances):
+        found[physical(path)] = found.get(physical(path), 0.0) + float(variance)
+    return found
+
+
+def table(folder, interval=CDS_INTERVAL):
     """{source: electrons rms} with pixel (current into INT), chain (the sampled voltages) and electrons in all.
 
-    Gain and capacitance refer the figures; by default the mirror's nominal ten and INT's own capacitance in
-    the bench. A device that reaches the output in more than one run (the bias block through the pixel path,
-    the first follower and the clamp level) is taken as uncorrelated between its runs, since .noise gives no
-    phase. worst_correlation is the total with a device's rms figures from its runs added instead, which
-    bounds any correlation between them.
+    A source ahead of the clamp is differenced between its noise at the sampler when SAMPLE falls and its
+    noise across the clamp capacitor at the clamp release, each with its own spectrum, since the clamp and
+    the sampler filter the first follower's noise differently. Sources at or past the clamp are sampled
+    once, at whichever instant they reach. A device that reaches the output in more than one run (the bias
+    block through the pixel path, the first follower and the clamp level) is taken as uncorrelated between
+    those runs, since .noise gives no phase. worst_correlation is the total with a device's rms figures
+    from its runs added instead, which bounds any correlation between them.
     """
     folder = Path(folder)
     freq, (impedance,) = _phasors(folder / "pixel_node.txt", 1)
-    if capacitance is None:
-        capacitance = _in_band(freq, 1 / (2 * np.pi * freq * np.abs(impedance)))
+    capacitance = _in_band(freq, 1 / (2 * np.pi * freq * np.abs(impedance)))
     gain_freq, (integrator, clamp, held) = _phasors(folder / "chain_gain.txt", 3)
     chain_gain = _in_band(gain_freq, np.abs(held / integrator))
     clamp_gain = _in_band(gain_freq, np.abs(held / clamp))
-    charge = (capacitance / chain_gain) ** 2 / (gain * ELECTRON) ** 2
-    current = 1 / (gain * ELECTRON) ** 2
+    current = 1 / (MIRROR_GAIN * ELECTRON) ** 2
+    charge = current * (capacitance / chain_gain) ** 2
 
-    def into_int(points, power):
-        if points.shape != freq.shape or not np.allclose(points, freq, rtol=1e-6, atol=0):
-            raise ValueError("the pixel noise and impedance runs have different frequencies")
-        return current * np.atleast_1d(window_variance(points, power / np.abs(impedance) ** 2, WINDOW))
+    pixel_freq, pixel = _powers(folder / "pixel_noise.raw")
+    sample_freq, sample = _powers(folder / "sample_noise.raw")
+    clamp_freq, stored = _powers(folder / "clamp_noise.raw")
+    if not (_same(pixel_freq, freq) and _same(sample_freq, clamp_freq)):
+        raise ValueError("the noise runs and the impedance run have different frequencies")
+    stored = {path: clamp_gain ** 2 * power for path, power in stored.items()}
+    ahead = {path for path in set(sample) | set(stored) if not PAST_CLAMP.match(path)}
+    both = {path: np.array([sample.get(path, 0 * sample_freq), stored.get(path, 0 * sample_freq)]) for path in ahead}
 
-    weights = {
-        "window": into_int,
-        "cds": lambda points, power: charge * np.atleast_1d(cds_variance(points, power, interval)),
-        "sampled": lambda points, power: charge * np.atleast_1d(sampled_variance(points, power)),
-        "stored": lambda points, power: charge * clamp_gain ** 2 * np.atleast_1d(sampled_variance(points, power)),
-    }
-    # The clamp-instant sample of the sources ahead of the clamp is already in their CDS difference.
     runs = [
-        _run(folder / "pixel_noise.raw", lambda path: "window", weights),
-        _run(folder / "sample_noise.raw", lambda path: "sampled" if PAST_CLAMP.match(path) else "cds", weights),
-        _run(folder / "clamp_noise.raw", lambda path: "stored" if PAST_CLAMP.match(path) else None, weights),
+        _weigh(pixel, pixel, lambda power: current * window_variance(freq, power / np.abs(impedance) ** 2, WINDOW)),
+        _weigh(both, ahead, lambda pair: charge * cds_variance(sample_freq, pair[:, 0], interval, pair[:, 1])),
+        _weigh(sample, set(sample) - ahead, lambda power: charge * sampled_variance(sample_freq, power)),
+        _weigh(stored, set(stored) - ahead, lambda power: charge * sampled_variance(clamp_freq, power)),
     ]
 
     def rms(chosen, source=None):
@@ -238,6 +239,10 @@ def table(folder, interval=CDS_INTERVAL, gain=MIRROR_GAIN, capacitance=None):
     result["worst_correlation"] = float(np.sqrt(sum(sum(np.sqrt(run.get(device, 0.0)) for run in runs) ** 2
                                                     for device in every)))
     return result
+
+
+def _same(freq, other):
+    return freq.shape == other.shape and np.allclose(freq, other, rtol=1e-6, atol=0)
 
 
 def figures(folder):

@@ -56,6 +56,28 @@ def test_white_voltage_noise_differenced_is_twice_one_sample():
     assert cds_variance(FREQ, density, INTERVAL) == pytest.approx(2 * single, rel=0.01, abs=0)
 
 
+def test_two_samples_with_their_own_white_spectra_add():
+    held, stored = lorentzian(1e-16, 4e6), lorentzian(1e-16, 16e6)
+    expected = 1e-16 * np.pi / 2 * (4e6 + 16e6)
+    for first, second in ((held, stored), (stored, held)):
+        assert cds_variance(FREQ, first, INTERVAL, second) == pytest.approx(expected, rel=0.01, abs=0)
+
+
+def test_two_samples_of_one_flicker_cancel_alike_in_both_orders():
+    density = 1e-12 / FREQ
+    assert cds_variance(FREQ, density, INTERVAL, density) == cds_variance(FREQ, density, INTERVAL)
+    louder = 4 * density
+    # the mismatch (2 - 1)^2 K/f is sampled whole, the rest is differenced
+    expected = sampled_variance(FREQ, density) + cds_variance(FREQ, 2 * density, INTERVAL)
+    for first, second in ((density, louder), (louder, density)):
+        assert cds_variance(FREQ, first, INTERVAL, second) == pytest.approx(expected, rel=1e-9, abs=0)
+
+
+def test_two_samples_need_matching_spectra():
+    with pytest.raises(ValueError):
+        cds_variance(FREQ, np.full_like(FREQ, 1e-16), INTERVAL, np.full(len(FREQ) - 1, 1e-16))
+
+
 @pytest.mark.parametrize("low, high", [(1, 1e10), (1, 1e6), (100, 1e8)])
 @pytest.mark.parametrize("interval", [2e-6, 2.4e-6])
 def test_flicker_voltage_noise_differenced_matches_the_closed_form(low, high, interval):

@@ -60,7 +60,7 @@ def spectra(follower_flicker=1e-12):
     }
     clamp = {
         CLAMP_SWITCH: lorentzian_kt_over_c(2e3, 1e-12),
-        FOLLOWER_AT_CLAMP: np.full_like(FREQ, 1e-6) / (1 + FREQ / 1e7),
+        FOLLOWER_AT_CLAMP: np.sqrt(follower_flicker / FREQ) / CLAMP_GAIN,
         CLAMP_PIN: lorentzian_kt_over_c(1e3, 4e-12),
     }
     return {"pixel_noise.raw": pixel, "sample_noise.raw": sample, "clamp_noise.raw": clamp}
@@ -134,11 +134,23 @@ def test_the_follower_is_differenced_over_the_interval(tmp_path, interval):
     assert result["integrator"] == pytest.approx(expected(interval, 1e-10)["integrator"], rel=0.003, abs=0)
 
 
-def test_sources_ahead_of_the_clamp_leave_the_clamp_instant_out(tmp_path):
+def test_the_clamp_instant_of_a_source_ahead_of_the_clamp_is_its_first_sample(tmp_path):
+    # White noise band-limited at 4 MHz at the sampler and at 16 MHz across the clamp capacitor: the two
+    # samples, 2.4 us apart, are uncorrelated, so their variances add.
     runs = spectra()
-    runs["clamp_noise.raw"][FOLLOWER_AT_CLAMP] *= 100
+    runs["sample_noise.raw"][FOLLOWER] = np.sqrt(1e-16 / (1 + (FREQ / 4e6) ** 2))
+    runs["clamp_noise.raw"][FOLLOWER_AT_CLAMP] = np.sqrt(1e-16 / (1 + (FREQ / 16e6) ** 2)) / CLAMP_GAIN
     write_bench(tmp_path, runs)
-    assert table(tmp_path)["integrator"] == pytest.approx(expected()["integrator"], rel=0.01, abs=0)
+    expected_follower = from_sampler(1e-16 * np.pi / 2 * (4e6 + 16e6))
+    assert table(tmp_path)["integrator"] == pytest.approx(expected_follower, rel=0.01, abs=0)
+
+
+def test_a_source_ahead_of_the_clamp_without_a_clamp_instant_is_sampled_once(tmp_path):
+    runs = spectra()
+    runs["sample_noise.raw"][FOLLOWER] = np.sqrt(1e-16 / (1 + (FREQ / 4e6) ** 2))
+    del runs["clamp_noise.raw"][FOLLOWER_AT_CLAMP]
+    write_bench(tmp_path, runs)
+    assert table(tmp_path)["integrator"] == pytest.approx(from_sampler(1e-16 * np.pi / 2 * 4e6), rel=0.01, abs=0)
 
 
 def test_runs_of_one_device_add_in_the_worst_correlation(tmp_path):
