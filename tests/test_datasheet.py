@@ -1,11 +1,18 @@
+import json
+import shutil
 import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
 
-from datasheet import by_corner, corner_cell, limit_text, values, worst  # noqa: E402
+from datasheet import (END, MARGINS_END, MARGINS_START, NOISE_END, NOISE_START, README_END, README_START, START,  # noqa: E402
+                       by_corner, corner_cell, limit_text, markdown, noise_by_source, noise_rst, noise_shares, replace, rst,
+                       table, values, worst)
+
+CASES = ROOT / "tests" / "cases"
 
 CEILING = {"name": "settling", "max": 2, "unit": "mV"}
 FLOOR = {"name": "loop_stability", "min": 45, "unit": "deg"}
@@ -32,6 +39,15 @@ def test_worst_in_a_window_is_the_nearer_edge_in_either_order(order):
 
 def test_a_missed_limit_has_a_negative_margin():
     assert worst(CEILING, [("tt", 3.0)])[2] == pytest.approx(-1.0)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), float("-inf")])
+@pytest.mark.parametrize("row", [CEILING, FLOOR, WINDOW])
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_figure_that_is_not_finite_fails_in_either_order(order, row, bad):
+    found = [("tt", 1.0), ("ss_cold", bad)][::order]
+    with pytest.raises(ValueError, match="not a finite number"):
+        worst(row, found)
 
 
 def test_a_row_without_figures_fails():
@@ -95,3 +111,106 @@ def test_a_corner_outside_the_rows_own_is_not_called_missing(tmp_path):
     found = dict((row["name"], cells) for row, cells in by_corner("signoff/readout.toml", _run(tmp_path, lines)))
     assert found["loop_mismatch"]["ss_cold"] == (53.0, "ss_cold vcom=1.0 sample 1")
     assert corner_cell(FLOOR, found["loop_mismatch"]["tt"]) == "not a corner of the row"
+
+
+# Dynamic range label
+def _model_run(tmp_path):
+    lines = ["model_agreement,tt,0.176,%,schematic", "dynamic_range,tt,60.6,dB,schematic"]
+    run = _run(tmp_path, lines)
+    (run / "report.json").write_text(json.dumps({"checks": {"spec": {"items": [], "notes": []}}}))
+    return run
+
+
+def test_the_dynamic_range_names_the_schematic_noise_floor(tmp_path):
+    lines = {entry["row"]: entry for entry in table("signoff/readout.toml", _model_run(tmp_path), [], "a run", "schematic")}
+    assert lines["dynamic_range"]["source"] == "model; noise floor from schematic cells"
+    assert lines["dynamic_range"]["extracted"] == "60.6 dB (model; noise floor from schematic cells)"
+    assert lines["model_agreement"]["source"] == "model"
+    assert lines["model_agreement"]["extracted"] == "0.176 % (model against the extracted core)"
+    readme = markdown(list(lines.values()), "a run")
+    assert "| 60.6 dB | tt | model; noise floor from schematic cells |" in readme
+    assert "extracted core" not in [line for line in readme.splitlines() if "(dynamic_range" in line][0]
+    assert "60.6 dB (tt, model; noise floor from schematic cells)" in rst(list(lines.values()), "a run")
+
+
+# Noise by source
+def _noise_run(tmp_path, case, run_log="Circuit: noise\nNo. of Data Rows : 201\n"):
+    shutil.copy(CASES / case, tmp_path / "post.log")
+    (tmp_path / "run.log").write_text(run_log)
+    return tmp_path
+
+
+def test_noise_sources_are_read_with_their_known_shares(tmp_path):
+    figures = noise_by_source(_noise_run(tmp_path, "noise_by_source.log"))
+    assert figures["amplifier_electrons"] == 650
+    assert figures["integrator_electrons"] == 440
+    assert figures["electrons"] == 1000
+    assert noise_shares(figures) == pytest.approx(
+        {"amplifier": 42.25, "mirror": 30.25, "column": 0.64, "bias": 1.96, "integrator": 19.36, "clamp": 5.29, "output": 0.25},
+        rel=1e-9)
+
+
+def test_noise_table_gives_each_source_its_row(tmp_path):
+    text = noise_rst(noise_by_source(_noise_run(tmp_path, "noise_by_source.log")), "a run", "schematic")
+    assert text.startswith(NOISE_START) and text.endswith(NOISE_END)
+    assert "   * - integrator\n     - 440\n     - 19.4 %" in text
+    assert "   * - column\n     - 80\n     - 0.6 %" in text
+    assert "   * - total\n     - 1000\n     - 100 %" in text
+    assert "Noise at tt from a run, schematic," in text
+
+
+def test_a_noise_log_without_a_source_fails(tmp_path):
+    with pytest.raises(ValueError, match="clamp_electrons was printed 0 times"):
+        noise_by_source(_noise_run(tmp_path, "noise_by_source_no_clamp.log"))
+
+
+def test_a_noise_source_printed_twice_fails(tmp_path):
+    run = _noise_run(tmp_path, "noise_by_source.log")
+    with (run / "post.log").open("a") as log:
+        log.write("mirror_electrons = 550\n")
+    with pytest.raises(ValueError, match="mirror_electrons was printed 2 times"):
+        noise_by_source(run)
+
+
+def test_a_noise_line_in_both_logs_counts_twice(tmp_path):
+    run = _noise_run(tmp_path, "noise_by_source.log", run_log="electrons = 1000\n")
+    with pytest.raises(ValueError, match="electrons was printed 2 times"):
+        noise_by_source(run)
+
+
+@pytest.mark.parametrize("text", ["nan", "inf", "-30", "abc"])
+def test_a_garbled_noise_figure_fails(tmp_path, text):
+    run = _noise_run(tmp_path, "noise_by_source.log")
+    (run / "post.log").write_text((run / "post.log").read_text().replace("bias_electrons = 140", f"bias_electrons = {text}"))
+    with pytest.raises(ValueError, match="bias_electrons"):
+        noise_by_source(run)
+
+
+@pytest.mark.parametrize("line, wrong", [("output_electrons = 50", "output_electrons = 100"),
+                                         ("electrons = 1000", "electrons = 2000")])
+def test_sources_that_do_not_add_up_to_the_total_fail(tmp_path, line, wrong):
+    run = _noise_run(tmp_path, "noise_by_source.log")
+    text = (run / "post.log").read_text().replace(f"\n{line}\n", f"\n{wrong}\n")
+    (run / "post.log").write_text(text)
+    with pytest.raises(ValueError, match="add up"):
+        noise_by_source(run)
+
+
+def test_a_noise_run_without_logs_fails(tmp_path):
+    with pytest.raises(ValueError, match="no run.log"):
+        noise_by_source(tmp_path)
+
+
+# Generated sections
+@pytest.mark.parametrize("path, start, end", [("doc/datasheet.rst", START, END),
+                                              ("doc/datasheet.rst", MARGINS_START, MARGINS_END),
+                                              ("doc/datasheet.rst", NOISE_START, NOISE_END),
+                                              ("README.md", README_START, README_END)])
+def test_each_generated_section_has_one_pair_of_markers(path, start, end):
+    text = (ROOT / path).read_text()
+    assert replace(text, start, end, start + "written here" + end, path).count("written here") == 1
+
+
+def test_a_missing_marker_fails():
+    with pytest.raises(ValueError, match="exactly one"):
+        replace("text without markers", NOISE_START, NOISE_END, "", "a file")
