@@ -240,7 +240,9 @@ Start from a wrong state
 Every transient bench checks, before the first integration, that each DET lies within 70 mV of VCOM and has
 moved less than 0.5 mV over the preceding 0.5 us, and prints no figure otherwise. To show that the check still
 catches a bad start, `make wrong-start` copies the bias bench with `uic` on both transient runs and runs it at
-tt with VCOM at 0.7 and 1.0 V.
+tt with VCOM at 0.7 and 1.0 V. The commit of this run was not recorded. Its figures were first committed in
+2d0033d, together with the start check and the make target, and this record has not changed since, so they
+show the pixel and column half of that commit's time, before the Miller capacitor and the COL holder.
 
 .. list-table::
    :header-rows: 1
@@ -263,15 +265,17 @@ mirror and the column lines start from zero. DET is then pulled away as the loop
 moving when the first row opens. At VCOM 0.7 V the error alone stays inside the 70 mV window, so it is the
 drift test that voids that run. The same bench from its operating point reads a drift of 0 mV and an error of
 at most 10.6 mV over both VCOM ends and the three corners (`signoff sim signoff/readout.toml bias --corner
-tt,ss_cold,ff_hot`).
+tt,ss_cold,ff_hot`, commit not recorded, first committed in 2d0033d with the run above).
 
 Linearity from the model
 ------------------------
 
 Command: `make linearity`. It fits the model from its own block runs at tt, ss_cold and ff_hot (the model
 bench without its transistor reference) and evaluates it at 46 currents from 5 to 50 nA for a drawn pixel.
-It writes doc/linearity.png and doc/linearity.txt and took 6 min 15 s with two corners at a time. Every figure
-in this section comes from the model.
+It writes doc/linearity.png and doc/linearity.txt and took 6 min 15 s with two corners at a time. The commit of
+this run was not recorded. The record was committed in 43c63e2 with the model itself and has not been
+regenerated since, so it shows the model of that commit. Every figure in this section comes from the model,
+and the noise floor from the model's noise deck on the schematic pixel, column half and integrator.
 
 .. list-table::
    :header-rows: 1
