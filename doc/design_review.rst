@@ -261,3 +261,107 @@ loop bench on the schematic pixel with the drawn pixel's wiring on GATE.
        corner and both VCOM ends, and the datasheet states that range.
      - `make detector-range`, recorded in Runs outside CI, Detector capacitance
 
+
+Measurement, tests and documents
+--------------------------------
+
+The same review found four faults in the measurement code, the tests, the model fault and the documents. The
+noise figure below is from `signoff sim signoff/readout.toml noise --corner tt -j 1` at commit 45cdf85 on the
+schematic, before the estimate was rebuilt. A row whose figure is still to come says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - The noise estimate was not taken after CDS for the sources ahead of the clamp. The first follower, its
+       sink and VBN were counted in full from 1 Hz, where CDS weights them by 4 sin^2(pi f T), and the clamp
+       instant was sampled at CL with the clamp on rather than across the clamp capacitor. The figure was
+       pessimistic (1016.55 e- at tt), and its label of an estimate after CDS was not true.
+     - misstates noise and dynamic_range
+     - Currents into INT are weighted over the 2 us window, every source ahead of the clamp by
+       4 sin^2(pi f T), the clamp stage once at the clamp instant across the clamp capacitor, and the sources
+       after the clamp once at the sampler. The bench prints seven sources, and the datasheet gives them in a
+       table by source, which tools/datasheet.py refuses to write when a source is missing, printed twice or
+       does not add up to the total.
+     - row noise with the bench's table by source; the noise_post tests with known answers for each
+       weighting; the datasheet tests on a noise log of known sources. To be completed: the figure after CDS
+       and its largest sources, from the first run of the rebuilt bench.
+   * - 25
+     - pytest.approx keeps an absolute tolerance of 1e-12 beside rel, which swamps values in coulombs, farads
+       and C^2. A column charge expected as 1e-13 C passed at 1e-12 C, and a flipped sign of the row charge
+       passed every test. The mirror deck echoed its loop variable instead of the simulated current, so the
+       check that the fit never saw the reference currents compared a list with itself.
+     - breaks the measurement tests
+     - Tests on such values use abs=0 or work in fC, pF and electrons, and the mirror deck prints the
+       simulated current and the pixel index that the model bench reads. The tests of the linearity fit, the
+       frame's post-processing and the datasheet compare volts, percent, millivolts, degrees and electrons,
+       which that tolerance does not swamp.
+     - pytest, with three mutations planted in copies: a sign flip of the row charge, a doubled window
+       variance and a swapped pair of pixel kinds, each of which must fail a test. To be completed: the test
+       that fails for each mutation, once the model and noise tests are in.
+   * - 26
+     - The model fault was caught through the drawn pixels, not through the model. Its patch dropped the
+       cascode multiplier in the schematic pixel only, while the drawn pixels kept ten cascodes, so
+       model_agreement moved because drawn pixels were predicted with a faulty schematic gain.
+     - weak fault check
+     - A slip where the fit and its reference share one view and the model's form cannot absorb it, or the
+       present fault kept with a patch that says plainly how it is caught.
+     - the model_agreement fault. To be completed: the fault as it stands and the model_agreement figure it
+       gives, once the model's part is in.
+   * - 27
+     - The dynamic range was labelled as from the extracted core, while its noise floor came from schematic
+       cells. The runs outside CI named no commit. The model's linearity record read rows in steady order and
+       understated the frame's INL two to three times without saying so. The datasheet's worst-figure picker
+       depended on order when a figure was not finite.
+     - misleads readers
+     - The dynamic range reads 'model; noise floor from schematic cells' wherever tools/datasheet.py writes
+       it. Every run in Runs outside CI names its commit or says that it was not recorded. The worst-figure
+       picker raises on a figure that is not finite. The linearity record says whether it includes the
+       previous-row term.
+     - the datasheet tests (a figure that is not finite fails in either order, the dynamic range's label);
+       Runs outside CI; the linearity record of `make linearity`
+
+Modes
+-----
+
+The plan's section on the margins, the chain drawn and the modes was read against the circuits as built. Its
+findings on the circuit are above (29, 31 and 33). The three below concern the modes, which are not built yet,
+so each is covered as planned. Their figures are the review's, from the plan and the circuits, not from a run
+recorded here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - Rows run back to back, so a mode setting decoded live cuts a window short or reopens a row with no
+       reset. Switching a 1 pF half held at 1.4 V onto INT at 0.9 V while a row is sampled steps INT by 0.25 V.
+     - corrupts a row at every mode change
+     - Mode inputs are taken at the end of row 15 and applied in row 0's reset, CAP4P overrides CAP1P, and the
+       testbench changes every input at random cycles.
+     - as planned: sequencer_bench, once the gain mode is built
+   * - 30
+     - A short integration time serves no bright scene. Above 50 nA the loop margin falls to about 37 degrees at
+       100 nA, the bias change passes 3 mV, and the mirror units leave saturation at ff_hot between 100 and
+       200 nA. At 0.25 us, charges that do not shrink with the window (lag, leakage at 85 C) grow eightfold
+       against full scale.
+     - a mode that cannot meet its purpose
+     - No integration-time mode. Every mode keeps 5 to 50 nA, and a test row serves instead.
+     - as planned: the plan itself, which has no such mode
+   * - 32
+     - Block runs for the modes, added to the model bench, would lengthen CI's critical path, because the model
+       fault reruns that bench after the frame.
+     - endangers CI time
+     - The mode block runs go in a bench of their own.
+     - as planned: CI time, once the mode block runs are built
