@@ -29,6 +29,7 @@ class Model:
     dark_level: float
     chain: tuple
     clamp_step: float
+    previous_share: float
     noise_electrons: float = math.nan
 
     def gain(self, current):
@@ -63,6 +64,22 @@ class Model:
         charge = (self.column_charge(current) + self.row_charge[kind]) / self.capacitance
         return 2 * charge / (1 + np.sqrt(1 + 2 * self.capacitance_coefficient * charge))
 
+    def previous_row(self, current, kind="schematic", previous=None, previous_kind=None):
+        """INT-referred part of the previous row that a reading still carries.
+
+        dV_prev = p (dV(I_prev) - dV(I))
+
+        p is the share of the previous row's INT fall, beyond the row's own, that reaches the reading. The other
+        terms are fitted from rows that follow a row of their own current, so the term is zero in steady order
+        (previous=None). It is fitted from a 5 nA row read after a 50 nA row and after a 5 nA row.
+        """
+        current = np.asarray(current, dtype=float)
+        if previous is None:
+            return np.zeros_like(current)
+        if previous_kind not in PIXEL_KINDS:
+            raise ValueError(f"a previous row needs a pixel kind out of {list(PIXEL_KINDS)}")
+        return self.previous_share * (self.int_step(previous, previous_kind) - self.int_step(current, kind))
+
     def lag(self, current):
         """INT-referred lag of the first follower at the clamp release.
 
@@ -80,14 +97,16 @@ class Model:
         step = np.asarray(step, dtype=float)
         return sum(coefficient * step ** (power + 1) for power, coefficient in enumerate(self.chain))
 
-    def reading(self, current, kind="schematic"):
-        """Sampler voltage for a detector current.
+    def reading(self, current, kind="schematic", previous=None, previous_kind=None):
+        """Sampler voltage for a detector current, read after a row at the previous current.
 
-        V(I) = V_dark - G(dV + lag)
+        V(I) = V_dark - G(dV + lag + dV_prev)
 
-        V_dark holds the clamp release's injection on CL as the chain carries it to the output.
+        V_dark holds the clamp release's injection on CL as the chain carries it to the output. Without a
+        previous row the reading is the steady one, after a row of its own current and kind.
         """
-        return self.dark_level - self.transfer(self.int_step(current, kind) + self.lag(current))
+        step = self.int_step(current, kind) + self.lag(current)
+        return self.dark_level - self.transfer(step + self.previous_row(current, kind, previous, previous_kind))
 
     def dynamic_range_db(self):
         """Full scale over the noise floor at 5 nA.
@@ -113,6 +132,7 @@ class Model:
             ("follower_lag_ns", self.follower_lag * 1e9),
             ("dark_level_v", self.dark_level),
             ("clamp_step_mv", self.clamp_step * 1e3),
+            ("previous_row_share", self.previous_share),
         ]
         pairs += [(f"chain_g{power + 1}", value) for power, value in enumerate(self.chain)]
         if np.isfinite(self.noise_electrons):
@@ -132,8 +152,8 @@ class Model:
 
     def check(self):
         numbers = [self.mirror_gain, self.mirror_slope, self.shunt_current, self.capacitance,
-                   self.capacitance_coefficient, self.follower_lag, self.dark_level, self.clamp_step, *self.chain,
-                   *self.row_charge.values()]
+                   self.capacitance_coefficient, self.follower_lag, self.dark_level, self.clamp_step,
+                   self.previous_share, *self.chain, *self.row_charge.values()]
         if sorted(self.row_charge) != sorted(PIXEL_KINDS):
             raise ValueError(f"row charges for {sorted(self.row_charge)}, not {list(PIXEL_KINDS)}")
         if not all(np.isfinite(numbers)):
@@ -240,27 +260,90 @@ def fit_lag(model, currents, int_steps, holds):
     return float(found.x[0])
 
 
-def agreement(model, currents, kinds, readings):
+def fit_previous_row(model, current, kind, previous_rows, readings):
+    """The previous-row share p from one row read twice, first after a dim row and then after a bright one.
+
+    V_2 - V_1 = G(x + p a_1) - G(x + p a_2), with x = dV(I) + lag(I) and a_k = dV(I_prev,k) - dV(I)
+
+    The row's own terms cancel, so only the difference of the two readings is fitted.
+    """
+    readings = _vector(readings, "readings", 2)
+    if len(previous_rows) != 2:
+        raise ValueError("the previous-row fit needs the two rows read before the two readings")
+    (dim, dim_kind), (bright, bright_kind) = previous_rows
+    if not dim < bright:
+        raise ValueError("the second reading must follow the brighter row")
+
+    def residuals(parameters):
+        trial = dataclasses.replace(model, previous_share=parameters[0])
+        difference = trial.reading(current, kind, bright, bright_kind) - trial.reading(current, kind, dim, dim_kind)
+        return [float(difference) - (readings[1] - readings[0])]
+
+    found = optimize.least_squares(residuals, [0.0], x_scale=[1e-3])
+    if not found.success:
+        raise ValueError(f"the previous-row fit did not converge: {found.message}")
+    return float(found.x[0])
+
+
+def _kinds(kinds, count):
+    kinds = [kinds] * count if isinstance(kinds, str) else list(kinds)
+    if len(kinds) != count or not set(kinds) <= set(PIXEL_KINDS):
+        raise ValueError(f"each reading needs a pixel kind out of {list(PIXEL_KINDS)}")
+    return kinds
+
+
+def readings_in_order(model, currents, kinds, lead_in):
+    """The model's readings of rows read one after another, the first after the lead-in row (current, kind).
+
+    Without a lead-in row each reading is the steady one, as if it followed a row of its own current and kind.
+    """
+    currents = _vector(currents, "currents")
+    kinds = _kinds(kinds, len(currents))
+    if lead_in is None:
+        return np.array([float(model.reading(current, kind)) for current, kind in zip(currents, kinds)])
+    previous = [tuple(lead_in)] + list(zip(currents[:-1], kinds[:-1]))
+    return np.array([float(model.reading(current, kind, *before))
+                     for current, kind, before in zip(currents, kinds, previous)])
+
+
+def agreement(model, currents, kinds, readings, lead_in):
     """(error_pct, full_scale_v, differences): the largest difference between model and transistors.
 
-    The share is of the transistors' own full scale, the fitted change of their readings from 0 to 50 nA.
+    The rows are read in the order given, the first after lead_in (current, kind), and the model takes each
+    reading's previous row into account (none without a lead-in row). The share is of the transistors' own full
+    scale, the fitted change of their readings from 0 to 50 nA.
     """
     currents = _vector(currents, "currents")
     readings = _vector(readings, "readings", len(currents))
-    if len(kinds) != len(currents) or not set(kinds) <= set(PIXEL_KINDS):
-        raise ValueError(f"each reading needs a pixel kind out of {list(PIXEL_KINDS)}")
+    kinds = _kinds(kinds, len(currents))
     full_scale, _ = linearity_fit(currents, readings)
     if full_scale <= 0:
         raise ValueError("the transistors' readings do not fall with current")
-    predicted = np.array([model.reading(current, kind) for current, kind in zip(currents, kinds)])
-    differences = predicted - readings
+    differences = readings_in_order(model, currents, kinds, lead_in) - readings
     return float(100 * np.max(np.abs(differences)) / full_scale), float(full_scale), differences
 
 
-def linearity(model, currents, kind="drawn"):
-    """(readings, full_scale_v, inl_pct, residuals_pct) of the model over a list of currents."""
+def alternating(currents):
+    """The currents in alternating low and high order, as the frame reads them: lowest, highest, next lowest."""
+    ordered = np.sort(_vector(currents, "currents"))
+    low, high = ordered[: (len(ordered) + 1) // 2], ordered[(len(ordered) + 1) // 2:][::-1]
+    return np.array([value for pair in zip(low, high) for value in pair] + list(low[len(high):]))
+
+
+def linearity(model, currents, kinds="drawn", order="steady"):
+    """(readings, full_scale_v, inl_pct, residuals_pct) of the model over a list of currents.
+
+    In steady order each row follows a row of its own current and kind. In cyclic order the rows are read as
+    given, frame after frame, so the first follows the last.
+    """
     currents = _vector(currents, "currents")
-    readings = model.reading(currents, kind)
+    kinds = _kinds(kinds, len(currents))
+    if order == "steady":
+        readings = readings_in_order(model, currents, kinds, None)
+    elif order == "cyclic":
+        readings = readings_in_order(model, currents, kinds, (currents[-1], kinds[-1]))
+    else:
+        raise ValueError(f"no order {order!r}; steady or cyclic")
     full_scale, inl = linearity_fit(currents, readings)
     slope, intercept = np.polyfit(currents, readings, 1)
     residuals = 100 * (readings - (slope * currents + intercept)) / full_scale

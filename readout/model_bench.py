@@ -22,9 +22,9 @@ TEMPLATES = ROOT / "benches" / "model"
 # Fit currents, and the reference's currents in reading order, which the fit never sees
 FIT_CURRENTS = (3, 7, 13, 22, 36, 55)
 REFERENCE_CURRENTS = (5, 50, 9.5, 45.5, 16.5, 39, 25, 30.5)
-# The reference reads pixels 0, 4, 1, 5, 2, 6, 3, 7: the drawn core's and schematic ones in turn
-REFERENCE_KINDS = ("drawn", "schematic") * 4
 CHAIN_STEPS = (0, 0.085, 0.17, 0.255, 0.34, 0.425, 0.51, 0.595)
+# The previous-row run reads one drawn pixel at the low current after a low row and after a high one
+PREVIOUS_LOW, PREVIOUS_HIGH = 5, 50
 NOISE_CURRENT = 5
 
 START_ERROR_MV = 70
@@ -37,8 +37,43 @@ FAULT = re.compile(r"^\s*(error|fatal)\b|failed!?\s*$|simulation\(s\) aborted|ti
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$", re.M)
 
 
+# The drawn core holds pixels 0 to 3 of the column's sixteen; the others are schematic
+DRAWN_PIXELS = range(4)
+COLUMN_PIXELS = range(16)
+
+
 class SimulationError(Exception):
     pass
+
+
+def pixel_kind(index):
+    """The kind of the column's pixel at an index."""
+    if index != int(index) or int(index) not in COLUMN_PIXELS:
+        raise SimulationError(f"no pixel {index:g} in the column")
+    return "drawn" if int(index) in DRAWN_PIXELS else "schematic"
+
+
+def rows(values, prefix, count):
+    """(pixels, kinds, currents, readings) of a run's rows, each row's line checked to be up mid-row."""
+    try:
+        pixels = series(values, f"{prefix}pixel", count)
+        selected = series(values, f"{prefix}selected", count)
+        currents = np.array(series(values, f"{prefix}current", count))
+        readings = np.array(series(values, f"{prefix}hold", count))
+    except ValueError as error:
+        raise SimulationError(str(error)) from None
+    if down := [index for index, flag in enumerate(selected) if flag != 1]:
+        raise SimulationError(f"{prefix}selected{down[0]}: the row line of the read pixel was not up")
+    kinds = [pixel_kind(pixel) for pixel in pixels]
+    return [int(pixel) for pixel in pixels], kinds, currents, readings
+
+
+def same_currents(found, wanted, name):
+    """Fails unless the simulated currents are the wanted ones, given in nA."""
+    wanted = np.array(wanted, dtype=float) * 1e-9
+    if len(found) != len(wanted) or not np.allclose(found, wanted, rtol=1e-6, atol=0):
+        shown, asked = (", ".join(f"{value * 1e9:g}" for value in values) for values in (found, wanted))
+        raise SimulationError(f"the {name} run simulated {shown} nA, not {asked} nA")
 
 
 def render(template, replacements):
@@ -152,15 +187,15 @@ class Bench:
         count = len(FIT_CURRENTS)
         values = self.run("mirror", {"CURRENTS": " ".join(f"{value:g}" for value in FIT_CURRENTS)}, "mirror_")
         self._start(values, "mirror_", count)
-        currents = np.array(series(values, "mirror_current", count)) * 1e-9
-        if not np.allclose(currents, np.array(FIT_CURRENTS) * 1e-9):
-            raise SimulationError("the mirror run's currents are not the fit currents")
-        rows = {"currents": currents, "charges": np.array(series(values, "mirror_charge", count))}
+        currents = np.array(series(values, "mirror_current", count))
+        same_currents(currents, FIT_CURRENTS, "mirror")
+        same_currents(np.array(series(values, "mirror_drawn_current", count)), FIT_CURRENTS, "mirror")
+        found = {"currents": currents, "charges": np.array(series(values, "mirror_charge", count))}
         for kind in readout_model.PIXEL_KINDS:
             start = np.array(series(values, f"mirror_{kind}_int_start", count))
-            rows[f"{kind}_steps"] = start - np.array(series(values, f"mirror_{kind}_int_end", count))
-            rows[f"{kind}_holds"] = np.array(series(values, f"mirror_{kind}_hold", count))
-        return rows
+            found[f"{kind}_steps"] = start - np.array(series(values, f"mirror_{kind}_int_end", count))
+            found[f"{kind}_holds"] = np.array(series(values, f"mirror_{kind}_hold", count))
+        return found
 
     def chain(self):
         count = len(CHAIN_STEPS)
@@ -170,6 +205,17 @@ class Bench:
         holds = np.array(series(values, "chain_hold", count))
         clamp = np.array(series(values, "chain_cl_released", count)) - np.array(series(values, "chain_cl_clamped", count))
         return steps, holds, float(np.mean(clamp))
+
+    def previous_row(self):
+        """The run's four rows: a lead-in, the read pixel after a low row, the high row, the read pixel again."""
+        values = self.run("previous_row", {"LOW": f"{PREVIOUS_LOW:g}", "HIGH": f"{PREVIOUS_HIGH:g}"}, "previous_")
+        self._start(values, "previous_")
+        found = rows(values, "previous_", 4)
+        same_currents(found[2], (PREVIOUS_LOW, PREVIOUS_LOW, PREVIOUS_HIGH, PREVIOUS_LOW), "previous-row")
+        pixels = found[0]
+        if pixels[1] != pixels[3] or pixels[0] == pixels[1] or pixels[2] == pixels[1]:
+            raise SimulationError(f"the previous-row run read pixels {pixels}, not one pixel twice after two others")
+        return found
 
     def noise(self, gain, capacitance):
         """(pixel, chain, total) electrons at the noise current, referred by the fitted gain and INT capacitance."""
@@ -185,31 +231,41 @@ class Bench:
         return pixel, chain, float(np.hypot(pixel, chain))
 
     def reference(self):
+        """(currents, kinds, readings, lead_in) of the reference's readings, in reading order after its lead-in row."""
         count = len(REFERENCE_CURRENTS)
         given = " ".join(f"reading_current{index}={value:g}n" for index, value in enumerate(REFERENCE_CURRENTS))
         values = self.run("reference", {"READING_CURRENTS": given}, "reference_")
         self._start(values, "reference_")
-        return np.array(REFERENCE_CURRENTS) * 1e-9, np.array(series(values, "reference_hold", count))
+        _, kinds, currents, readings = rows(values, "reference_", count + 1)
+        same_currents(currents[1:], REFERENCE_CURRENTS, "reference")
+        return currents[1:], kinds[1:], readings[1:], (currents[0], kinds[0])
 
 
 def fit(bench):
-    """The model from the mirror, chain and noise runs."""
-    rows = bench.mirror()
+    """The model from the mirror, chain, previous-row and noise runs."""
+    mirror = bench.mirror()
     chain_steps, chain_holds, clamp_step = bench.chain()
-    gain, slope, shunt = readout_model.fit_mirror(rows["currents"], rows["charges"])
-    capacitance, coefficient, schematic_charge = readout_model.fit_integration(rows["charges"], rows["schematic_steps"])
-    drawn_charge = readout_model.row_charge(capacitance, coefficient, rows["charges"], rows["drawn_steps"])
+    previous = bench.previous_row()
+    gain, slope, shunt = readout_model.fit_mirror(mirror["currents"], mirror["charges"])
+    capacitance, coefficient, schematic_charge = readout_model.fit_integration(mirror["charges"],
+                                                                               mirror["schematic_steps"])
+    drawn_charge = readout_model.row_charge(capacitance, coefficient, mirror["charges"], mirror["drawn_steps"])
     dark, chain = readout_model.fit_chain(chain_steps, chain_holds)
     model = readout_model.Model(gain, slope, shunt, capacitance, coefficient,
-                                {"schematic": schematic_charge, "drawn": drawn_charge}, 0.0, dark, chain, clamp_step)
-    currents = np.concatenate([rows["currents"]] * 2)
-    steps = np.concatenate([rows["schematic_steps"], rows["drawn_steps"]])
-    holds = np.concatenate([rows["schematic_holds"], rows["drawn_holds"]])
+                                {"schematic": schematic_charge, "drawn": drawn_charge}, 0.0, dark, chain, clamp_step,
+                                0.0)
+    currents = np.concatenate([mirror["currents"]] * 2)
+    steps = np.concatenate([mirror["schematic_steps"], mirror["drawn_steps"]])
+    holds = np.concatenate([mirror["schematic_holds"], mirror["drawn_holds"]])
     model.follower_lag = readout_model.fit_lag(model, currents, steps, holds)
+    _, kinds, previous_currents, previous_readings = previous
+    model.previous_share = readout_model.fit_previous_row(
+        model, previous_currents[1], kinds[1], [(previous_currents[0], kinds[0]), (previous_currents[2], kinds[2])],
+        previous_readings[[1, 3]])
     noise = bench.noise(float(model.gain(NOISE_CURRENT * 1e-9)), capacitance)
     model.noise_electrons = noise[2]
     model.check()
-    return model, rows, noise
+    return model, mirror, noise
 
 
 def report_start(bench):
@@ -233,9 +289,9 @@ def main(argv=None):
     notes = open(Path(folder) / "model_runs.txt", "w")
     bench = Bench(folder, header, netlist, log=lambda line: print(line, file=notes, flush=True))
     try:
-        model, rows, noise = fit(bench)
+        model, mirror, noise = fit(bench)
         if not arguments.fit_only:
-            currents, readings = bench.reference()
+            currents, kinds, readings, lead_in = bench.reference()
     except (SimulationError, ValueError) as error:
         print(f"model_bench failed at {corner}: {error}", file=sys.stderr)
         sys.exit(1)
@@ -248,20 +304,26 @@ def main(argv=None):
 
     for name, value in model.terms():
         print(f"{name} = {value:.6g}")
+    low, high = PREVIOUS_LOW * 1e-9, PREVIOUS_HIGH * 1e-9
+    lag = model.reading(low, "drawn", high, "drawn") - model.reading(low, "drawn", low, "drawn")
+    print(f"previous_row_mv = {1e3 * lag:.6g}")
     print(f"noise_pixel_electrons = {noise[0]:.6g}")
     print(f"noise_chain_electrons = {noise[1]:.6g}")
-    for index, current in enumerate(rows["currents"]):
-        one_pixel = model.reading(current, "schematic") - rows["schematic_holds"][index]
+    for index, current in enumerate(mirror["currents"]):
+        one_pixel = model.reading(current, "schematic") - mirror["schematic_holds"][index]
         print(f"fit_current{index} = {current:.6g}")
         print(f"fit_miss_mv{index} = {1e3 * one_pixel:.6g}")
     if arguments.save:
         (Path(folder) / "model.json").write_text(json.dumps({"corner": corner, "model": model.to_dict()}, indent=1) + "\n")
     if not arguments.fit_only:
-        error_pct, full_scale, differences = readout_model.agreement(model, currents, REFERENCE_KINDS, readings)
+        error_pct, full_scale, differences = readout_model.agreement(model, currents, kinds, readings, lead_in)
+        without = readout_model.agreement(model, currents, kinds, readings, None)[0]
         for index, (current, reading) in enumerate(zip(currents, readings)):
             print(f"current{index} = {current:.6g}")
+            print(f"pixel_drawn{index} = {int(kinds[index] == 'drawn')}")
             print(f"reading{index} = {reading:.6g}")
             print(f"model_reading{index} = {reading + differences[index]:.6g}")
+        print(f"error_without_previous_row_pct = {without:.6g}")
         print(f"full_scale_v = {full_scale:.6g}")
         print(f"error_pct = {error_pct:.6g}")
     print(f"dynamic_range_db = {model.dynamic_range_db():.6g}")

@@ -140,7 +140,11 @@ foreach current @CURRENTS@
   let half = v(vdd)[0]/2
   let charge = -1
   meas tran charge integ i(vmeter) from=3.575u to=5.575u
-  echo "mirror_current$&k = $current"
+  * The currents that the simulation ran with, from the metered pixel's and pixel 0's detector sources
+  let metered_current = @i.xdet4.idet[dc]
+  let drawn_current = @i.xdet0.idet[dc]
+  echo "mirror_current$&k = $&metered_current"
+  echo "mirror_drawn_current$&k = $&drawn_current"
   echo "mirror_start_error_mv$&k = $&start_error_mv"
   echo "mirror_start_drift_mv$&k = $&start_drift_mv"
   echo "mirror_charge$&k = $&charge"

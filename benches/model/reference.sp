@@ -108,7 +108,8 @@ Xsampler OUT SAMPLE HOLD 0 sampler
 
 .control
 set num_threads=1
-save v(hold) v(sample) v(vcom) v(vdd) v(det0) v(det1) v(det2) v(det3) v(det4) v(det5) v(det6) v(det7) v(det8) v(det9) v(det10) v(det11) v(det12) v(det13) v(det14) v(det15)
+save v(hold) v(sample) v(vcom) v(vdd) v(row15) v(row0) v(row1) v(row2) v(row3) v(row4) v(row5) v(row6)
++ v(row7) v(det0) v(det1) v(det2) v(det3) v(det4) v(det5) v(det6) v(det7) v(det8) v(det9) v(det10) v(det11) v(det12) v(det13) v(det14) v(det15)
 tran 2n 23.6u 0 10n
 
 * Start check: every DET within 70 mV of VCOM at t0 and moved under 0.5 mV in the 0.5 us before
@@ -133,15 +134,24 @@ let start_drift_mv = 1000*worst_drift
 echo "reference_start_error_mv = $&start_error_mv"
 echo "reference_start_drift_mv = $&start_drift_mv"
 
-* Each reading at its row's SAMPLE fall
+* Each row, the lead-in row first: the pixel whose row line is up mid-row, its detector's current and the
+* reading at SAMPLE fall
 let half = v(vdd)[0]/2
-let k = 0
-while k < 8
-  let from = 1u + (k + 1)*2.5u + 2.3u
+let slot = 0
+foreach pixel 15 0 4 1 5 2 6 3 7
+  let middle = 1u + slot*2.5u + 1u
+  let from = 1u + slot*2.5u + 2.3u
+  let row_level = -1
   let held = -1
+  meas tran row_level find v(row$pixel) at=$&middle
   meas tran held find v(hold) when v(sample)=$&half fall=1 td=$&from
-  echo "reference_hold$&k = $&held"
-  let k = k + 1
+  let selected = row_level gt half
+  let current = @i.xdet{$pixel}.idet[dc]
+  echo "reference_pixel$&slot = $pixel"
+  echo "reference_selected$&slot = $&selected"
+  echo "reference_current$&slot = $&current"
+  echo "reference_hold$&slot = $&held"
+  let slot = slot + 1
 end
 .endc
 .end
