@@ -47,7 +47,8 @@ frame: rtl layout
 	$(SIGNOFF) sim signoff/readout.toml frame --corner tt --at cap4p=0 --out build/frame
 	python3 tools/plot_frame.py build/frame/spec/frame/tt_cap4p_0.0/frame_wave.txt doc/frame.png
 
-# The model's transfer and INL at each corner, from its own block runs at that corner (outside CI)
+# The model's transfer and INL at each corner, from its own block runs at that corner, in steady order and in the
+# frame's alternating order with the previous-row term (outside CI)
 MODEL_CELLS := "pixel", "column_half", "integrator", "cds", "outbuf", "bias", "column_core", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2"
 
 linearity: rtl layout

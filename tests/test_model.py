@@ -1,5 +1,6 @@
 import json
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -434,3 +435,18 @@ def test_the_mirror_run_must_simulate_the_fit_currents(tmp_path):
             LogBench(tmp_path, old, new).mirror()
     with pytest.raises(ValueError, match="mirror_drawn_current4"):
         LogBench(tmp_path, "mirror_drawn_current4 = 3.6E-08", "").mirror()
+
+
+# The linearity record's frame rows
+
+def test_the_record_reads_the_frames_rows_from_its_deck(tmp_path):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+    import linearity as record
+
+    currents, kinds = record.frame_rows()
+    assert (1e9 * currents).tolist() == pytest.approx([5, 50, 8, 47, 11, 44, 14, 41, 17, 38, 20, 35, 23, 32, 26, 29])
+    assert kinds == ["drawn"] * 4 + ["schematic"] * 12
+    deck = tmp_path / "frame.sp"
+    deck.write_text(record.FRAME_DECK.read_text().replace("Xdet7 DET7 DETCOM detector idet=41n\n", ""))
+    with pytest.raises(SystemExit, match="pixels 0 to 15"):
+        record.frame_rows(deck)
