@@ -472,7 +472,8 @@ occurs:
 
 What remains of the lag is mostly the first follower's sink, which couples SFOUT's reset step into VBN, and
 pixel 0's own current on DUMP during the next row (Design failures, Image lag). The frame's INL is read in
-alternating low and high order, so it includes whatever lag is left. The model has no previous-row term.
+alternating low and high order, so it includes whatever lag is left. The model carries it as its previous-row
+term (Model).
 
 The column supports detectors from 0.5 to 10 pF. The loop holds its margin over that range because the pixel's
 Miller capacitor from the amplifier output to DET splits the detector node's pole from the amplifier's. `make
@@ -537,28 +538,46 @@ integration capacitance), which the mirror gain of ten refers to the detector:
      - What it is
      - Weighted as
    * - amplifier
-     - voltage noise of the SBDI amplifier (MP1, MPi, MNl) at DET, which the detector capacitance turns into
-       current and the mirror's input pole band-limits
+     - the SBDI loop on the detector node: MP1, the pixel's pair and load, and the column half (tail, MPiL,
+       MNlL, well bias), whose voltage noise the detector capacitance turns into current and the mirror's
+       input pole band-limits
      - a current into INT
    * - mirror
-     - the cascode mirror's input unit, its ten output units and their cascodes, white and flicker
+     - the cascode mirror's input unit, its ten output units and their cascodes, the steering pair and the
+       ROW and ROW_B drivers, white and flicker
      - a current into INT
    * - column
-     - the column's devices on the integration path: the amplifier's shared half and the integrator's devices
-       on COL and INT
+     - Miso and its gate logic, the COL and DUMP holders, the reset switch, the fifteen unselected pixels and
+       the ISO, RESET_B and CAP4P drivers
      - a current into INT
    * - bias
-     - the bias block, through every line it drives (VBN, VBP, VCASC, VISO)
+     - the bias block (VBN, VBP, VCASC, VISO) and the source resistors of the VCOM, VRST and VCLAMP pins
      - as the sources that each line feeds
    * - integrator
      - the integrator's NMOS follower and its sink, at SFOUT
      - a voltage ahead of the clamp
    * - clamp
-     - the clamp switch and the clamp level, across the clamp capacitor
-     - once, at the clamp instant
+     - the cds block: the clamp switch, the clamp level VCL with its replicas, the PMOS follower, and the
+       CLAMP driver
+     - once, at the clamp instant, or at the sampler for the follower
    * - output
-     - the PMOS follower, the output buffer with its discharge and holding devices, and the sampler switch
+     - the output buffer with its discharge and holding devices, the sampler switch, and the DISCH and SAMPLE
+       drivers
      - once, at the sampler
+
+ngspice gives each device's own contribution to a .noise output, so the bench writes one spectrum a device and
+noise_post groups them by instance path; a device that falls in no source, or in two, stops the figure. A
+voltage ahead of the clamp is held across the clamp capacitor at the release and sampled again when SAMPLE
+falls, 2.4 us later, since the first follower keeps moving the sampler after INT is frozen. Each of the two
+samples takes its own spectrum, because the sampler band-limits the follower more than the clamp does, and the
+pair reduces to the 4 sin^2(pi f T) weighting where the two are equal. The bench also prints the integrator line
+and the total differenced over the 2 us to the end of integration (integrator_electrons_2us, electrons_2us).
+
+The bench gives the CDS stage and the output buffer a bias block of their own, so that the noise that VBN
+carries past the clamp can be told apart from the noise it carries through the first follower. The estimate
+takes a device seen in more than one run as uncorrelated between them, because .noise gives no phase. The bench
+also prints the total with each device's figures from its runs added in rms instead, which bounds any such
+correlation (electrons_worst_correlation).
 
 The total is the root-sum-square of the seven sources, and the noise row reads it. tools/datasheet.py writes
 the figures from the noise run of the sign-off run that the results name, and stops when a source is missing,
@@ -576,13 +595,16 @@ no such run has been made yet.
 Model
 -----
 
-readout/model.py predicts a reading from block runs at one corner. A reading is the dark level minus the
-chain's transfer of the fall of INT, and that fall is the mirrored charge plus the row switches' charge on the
-integration capacitance, with a lag term for the follower at the clamp release. The model bench fits it at tt
-and compares it with its own transistor reference, eight real pixels read at currents that the fit never saw,
-which gives model_agreement. `make linearity` uses it for the transfer and INL over 46 currents at each corner.
-The dynamic range divides the model's full scale by a noise floor at 5 nA from the model's own noise deck, which
-simulates the schematic pixel, column half and integrator, so its label reads 'model; noise floor from
+readout/model.py predicts a reading from block runs at one corner. A reading is the dark level minus the chain's
+transfer of the fall of INT, and that fall is the mirrored charge plus the row switches' charge on the integration
+capacitance, with a lag term for the follower at the clamp release. A previous-row term moves a reading by a share
+p of the difference between the previous row's fall of INT and its own, so it is zero when a row follows a row of
+its own current. p is fitted from one block run of a drawn pixel read at 5 nA after a 5 nA row and again after a
+50 nA row, and the reference's readings are each predicted after the row that precedes them. The model bench fits
+it at tt and compares it with its own transistor reference, eight real pixels read at currents that the fit never
+saw, which gives model_agreement. `make linearity` uses it for the transfer and INL over 46 currents at each
+corner. The dynamic range divides the model's full scale by a noise floor at 5 nA from the model's own noise deck,
+which simulates the schematic pixel, column half and integrator, so its label reads 'model; noise floor from
 schematic cells'.
 
 Curves

@@ -191,6 +191,30 @@ Planted loop fault absorbed by the compensation
    instead of DET, a plain load on the amplifier output, which gives 28.5 degrees there (both from scratch
    copies of commit 15c6d54 with the patch applied, schematic pixel with the drawn GATE wiring).
 
+Noise tests that could not fail
+   The window and sampled variances are in C^2 and V^2 near 1e-33, and pytest.approx keeps an absolute
+   tolerance of 1e-12 beside rel, so a copy of the code with the window variance doubled passed all eleven noise
+   tests. The tests now compare electrons or use abs=0, and the same doubled copy fails eight of them.
+
+Per-device noise as text
+   ngspice's remzerovec removes only empty vectors, not vectors of zeros, so the per-device spectra of the three
+   noise runs came to 66 MB of text a run. The noise decks now write their noise plots as binary raw files,
+   which noise_post reads, and keep the totals as text for the datasheet's plot.
+
+Comparison read as a redirection
+   In the model's previous-row deck, `let selected = row_level > half` wrote the row level into a file named
+   half, because ngspice reads `>` in a let as output redirection, and the check always passed. The comparison
+   is written with gt.
+
+Column charge ten times off in a test
+   A test expected 0.1 pC for 50 nA over 2 us, and a docstring said 100 fC, while the model gave the true 1 pC.
+   The absolute tolerance of pytest.approx hid the factor of ten. The model's tests now work in fC and pF.
+
+Mutation runs that counted errors as kills
+   The first copies made to plant the test mutations lacked folders that other tests import, so collection
+   failed and every mutation looked caught. A mutation now counts only against a copy whose unmutated tests
+   pass first.
+
 Drawn core
 ----------
 
@@ -410,8 +434,18 @@ Gain form at ss_cold
 
 A slow discharge device is no model fault
    A discharge device of L = 5 um instead of 0.5 um in the output buffer moved the model's error only from 0.68
-   to 0.72%, because OUT still reaches its level within the sample. The planted model fault drops the
-   multiplier of the pixel's output cascode instead.
+   to 0.72%, because OUT still reaches its level within the sample. The planted model fault first dropped the
+   multiplier of the pixel's output cascode.
+
+A model fault caught only through the drawn pixels
+   That cascode fault patched the schematic pixel alone, while the drawn pixels kept ten cascodes, so
+   model_agreement moved because drawn pixels were predicted with a faulty schematic gain, not because the
+   model missed something in a view that the fit and the reference share. The planted model fault is now the
+   output buffer's discharge device with its gate left on VBN, as if copied from the holding sink's line. The
+   output buffer is schematic in the block runs and in the reference alike. A falling approach to the sampler
+   then no longer settles, and the fit never sees one, since its readings follow a row of their own current, a
+   brighter one, or a small step, while the reference reads 50 nA right after 5 nA. In a scratch copy of commit
+   dad1829 with the patch, that reading came out 19.9 mV high and model_agreement read 4.56% at tt.
 
 Sequencer flow
 --------------

@@ -267,7 +267,7 @@ Measurement, tests and documents
 
 The same review found four faults in the measurement code, the tests, the model fault and the documents. The
 noise figure below is from `signoff sim signoff/readout.toml noise --corner tt -j 1` at commit 45cdf85 on the
-schematic, before the estimate was rebuilt. A row whose figure is still to come says so.
+schematic, before the estimate was rebuilt; the figures after it name their own runs.
 
 .. list-table::
    :header-rows: 1
@@ -290,8 +290,9 @@ schematic, before the estimate was rebuilt. A row whose figure is still to come 
        table by source, which tools/datasheet.py refuses to write when a source is missing, printed twice or
        does not add up to the total.
      - row noise with the bench's table by source; the noise_post tests with known answers for each
-       weighting; the datasheet tests on a noise log of known sources. To be completed: the figure after CDS
-       and its largest sources, from the first run of the rebuilt bench.
+       weighting; the datasheet tests on a noise log of known sources. The rebuilt bench gave 1006.3 e- at tt
+       on the schematic (noise bench at commit 9b14187), the mirror (747 e-), the amplifier (448 e-) and the
+       bias block (406 e-) the largest sources.
    * - 25
      - pytest.approx keeps an absolute tolerance of 1e-12 beside rel, which swamps values in coulombs, farads
        and C^2. A column charge expected as 1e-13 C passed at 1e-12 C, and a flipped sign of the row charge
@@ -303,8 +304,11 @@ schematic, before the estimate was rebuilt. A row whose figure is still to come 
        frame's post-processing and the datasheet compare volts, percent, millivolts, degrees and electrons,
        which that tolerance does not swamp.
      - pytest, with three mutations planted in copies: a sign flip of the row charge, a doubled window
-       variance and a swapped pair of pixel kinds, each of which must fail a test. To be completed: the test
-       that fails for each mutation, once the model and noise tests are in.
+       variance and a swapped pair of pixel kinds, each of which must fail a test. Each was planted in a copy
+       of commit 9b14187 whose unmutated tests passed: the row charge's sign flipped in the model's int_step failed four tests,
+       among them test_each_term_moves_the_reading_its_own_way; the window variance doubled failed eight
+       noise tests, among them test_known_spectra_give_known_electrons_by_source; the pixel index-to-kind map
+       reversed failed four, among them test_the_pixel_kind_follows_the_pixel_index.
    * - 26
      - The model fault was caught through the drawn pixels, not through the model. Its patch dropped the
        cascode multiplier in the schematic pixel only, while the drawn pixels kept ten cascodes, so
@@ -312,8 +316,10 @@ schematic, before the estimate was rebuilt. A row whose figure is still to come 
      - weak fault check
      - A slip where the fit and its reference share one view and the model's form cannot absorb it, or the
        present fault kept with a patch that says plainly how it is caught.
-     - the model_agreement fault. To be completed: the fault as it stands and the model_agreement figure it
-       gives, once the model's part is in.
+     - the model_agreement fault, now the output buffer's discharge device with its gate on VBN, a schematic
+       block in the block runs and the reference alike, which the fit cannot absorb because none of its
+       readings follows a large falling step at OUT. A scratch copy of commit dad1829 with the patch read
+       4.56% at tt (Design failures, Model).
    * - 27
      - The dynamic range was labelled as from the extracted core, while its noise floor came from schematic
        cells. The runs outside CI named no commit. The model's linearity record read rows in steady order and

@@ -270,47 +270,60 @@ tt,ss_cold,ff_hot`, commit not recorded, first committed in 2d0033d with the run
 Linearity from the model
 ------------------------
 
-Command: `make linearity`. It fits the model from its own block runs at tt, ss_cold and ff_hot (the model
-bench without its transistor reference) and evaluates it at 46 currents from 5 to 50 nA for a drawn pixel.
-It writes doc/linearity.png and doc/linearity.txt and took 6 min 15 s with two corners at a time. The commit of
-this run was not recorded. The record was committed in 43c63e2 with the model itself and has not been
-regenerated since, so it shows the model of that commit. Every figure in this section comes from the model,
-and the noise floor from the model's noise deck on the schematic pixel, column half and integrator.
+Command: `make linearity`, at commit 9b14187 with uncommitted changes to documents only. It fits the model from
+its own block runs at tt, ss_cold and ff_hot (the model bench without its transistor reference) and evaluates it
+at 46 currents from 5 to 50 nA for a drawn pixel, in steady order (each current after a row of its own) and in
+alternating low and high order with the previous-row term, and at the frame bench's sixteen pixels and currents
+in the frame's own order. It wrote doc/linearity.png and doc/linearity.txt and took about 8 minutes with two
+corners at a time. Every figure in this section comes from the model, and the noise floor from the model's
+noise deck on the schematic pixel, column half and integrator.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Full scale
-     - INL
-     - Dark level
-     - Mirror gain at 5 and 50 nA
+     - INL, steady
+     - INL, alternating
+     - INL, frame's rows
+     - Previous-row term
      - Noise floor at 5 nA
      - Dynamic range
    * - tt
      - 0.451 V
-     - 0.096%
-     - 0.724 V
-     - 10.00 and 9.98
-     - 576 e-
-     - 60.7 dB
+     - 0.114%
+     - 0.107%
+     - 0.145%
+     - -0.062 mV
+     - 562 e-
+     - 60.9 dB
    * - ss_cold
      - 0.404 V
      - 0.087%
-     - 0.722 V
-     - 9.52 and 9.92
-     - 578 e-
-     - 60.7 dB
+     - 0.091%
+     - 0.176%
+     - 0.035 mV
+     - 554 e-
+     - 61.0 dB
    * - ff_hot
      - 0.505 V
-     - 0.157%
-     - 0.724 V
-     - 10.44 and 10.02
-     - 544 e-
-     - 61.2 dB
+     - 0.135%
+     - 0.112%
+     - 0.096%
+     - -0.24 mV
+     - 538 e-
+     - 61.3 dB
+
+The previous-row term is the change of a drawn 5 nA reading after a 50 nA row against one after a 5 nA row. It
+is small at every corner, so the alternating order moves the model's INL by at most 0.022% of full scale. The
+frame's rows give a higher figure than the steady record, because the frame mixes drawn and schematic pixels,
+whose row charges differ. The frame's own INL on the transistors is higher again (0.295% at tt on the extracted
+core in the CI run of commit 1ee833a, twice the model's figure for the same rows). In the frame bench at tt (a
+run at commit dad1829 with uncommitted changes to the model and its tools only), drawn pixels 0 and 3 read
+0.6 to 1.0 mV below the model and carry most of that INL, while the model fits one row charge for all four drawn
+pixels from pixel 0 alone. The model does not account for the difference.
 
 The first fit used a quadratic in ln I for the mirror gain and missed the ss_cold block runs by 0.3%, which the
-shunt-current term now carries (Design failures, Model). The model holds no term for the row memory, so these
-INL figures are those of rows read in steady order. The frame's INL, read in alternating order on the
-transistors, is higher (0.23 to 0.37% over the three corners in the CI run of commit 1690347).
-
+shunt-current term now carries (Design failures, Model). The record of commit 43c63e2, before the previous-row
+term and the noise estimate after CDS, gave a noise floor of 576, 578 and 544 e- and INL in steady order of
+0.096, 0.087 and 0.157% at tt, ss_cold and ff_hot.

@@ -115,7 +115,7 @@ failed is on the open list in signoff/pending, which `make test` prints.
 | `make test` | builds the sequencer for ngspice and the core's layout, runs the Python tests, runs `signoff run` on each configuration in signoff/ side by side, and prints signoff/pending |
 | `make layout` | draws the column core into build/gds/column_core.gds (`make layout-picture` also renders doc/core_layout.png) |
 | `make frame` | runs the sixteen-pixel frame at typical on the extracted core and plots its output to doc/frame.png |
-| `make linearity` | fits the model at tt, ss_cold and ff_hot and writes its transfer and INL over 46 currents (doc/linearity.png, doc/linearity.txt) |
+| `make linearity` | fits the model at tt, ss_cold and ff_hot and writes its transfer and INL over 46 currents, in steady order and in alternating order with the previous-row term, and over the frame's sixteen rows (doc/linearity.png, doc/linearity.txt) |
 | `make flow` | takes the sequencer through the stock OpenROAD flow on sky130hd and times it with OpenSTA at slow and fast |
 | `make datasheet` | runs the frame, settle and core benches at tt on the schematic core, then writes the results tables of doc/datasheet.rst and this README and the frame and noise plots from the last sign-off run (RUN=folder, RUN_LABEL=its name) |
 | `make wrong-start` | runs the bias bench from a wrong start (uic), whose start check must print no figure |
