@@ -49,6 +49,7 @@ frame: rtl layout
 
 # The model's transfer and INL at each corner, from its own block runs at that corner, in steady order and in the
 # frame's alternating order with the previous-row term (outside CI)
+# FRAME_RUN=build/signoff/readout, with FRAME_LABEL naming its run and view, adds the frame's transistor INL
 MODEL_CELLS := "pixel", "column_half", "integrator", "cds", "outbuf", "bias", "column_core", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2"
 
 linearity: rtl layout
@@ -57,7 +58,8 @@ linearity: rtl layout
 		'[[bench]]' 'name = "model_fit"' 'command = "python3 -m readout.model_bench --fit-only --save"' \
 		'cell = [$(MODEL_CELLS)]' > build/linearity/linearity.toml
 	$(SIGNOFF) sim build/linearity/linearity.toml model_fit --corner tt,ss_cold,ff_hot -j 2 --out build/linearity/run
-	python3 tools/linearity.py build/linearity/run/spec/model_fit doc/linearity.png doc/linearity.txt
+	python3 tools/linearity.py build/linearity/run/spec/model_fit doc/linearity.png doc/linearity.txt \
+		$(if $(FRAME_RUN),--frame $(FRAME_RUN) --frame-label "$(FRAME_LABEL)")
 
 # The sequencer through the stock OpenROAD flow, timed at slow and fast
 flow:

@@ -323,6 +323,10 @@ run at commit dad1829 with uncommitted changes to the model and its tools only),
 0.6 to 1.0 mV below the model and carry most of that INL, while the model fits one row charge for all four drawn
 pixels from pixel 0 alone. The model does not account for the difference.
 
+The generator of commit 9b14187 held that 0.295% as a constant. It now reads the frame's INL from a sign-off run
+folder given as FRAME_RUN (with FRAME_LABEL naming its run and view), and the record makes no comparison
+without one. The record committed here is still the one of 9b14187.
+
 The first fit used a quadratic in ln I for the mirror gain and missed the ss_cold block runs by 0.3%, which the
 shunt-current term now carries (Design failures, Model). The record of commit 43c63e2, before the previous-row
 term and the noise estimate after CDS, gave a noise floor of 576, 578 and 544 e- and INL in steady order of

@@ -442,3 +442,23 @@ def test_the_record_reads_the_frames_rows_from_its_deck(tmp_path):
     deck.write_text(record.FRAME_DECK.read_text().replace("Xdet7 DET7 DETCOM detector idet=41n\n", ""))
     with pytest.raises(SystemExit, match="pixels 0 to 15"):
         record.frame_rows(deck)
+
+
+def test_the_record_takes_the_frames_transistor_inl_from_a_run(tmp_path):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+    import linearity as record
+
+    spec = tmp_path / "spec"
+    spec.mkdir()
+    rows = ["row,where,value,unit,netlist", "inl,ss_cold,0.41,%,schematic", "inl,tt,0.295,%,schematic",
+            "power,tt,100,uW,schematic"]
+    (spec / "values.csv").write_text("\n".join(rows) + "\n")
+    assert record.frame_inl(tmp_path) == 0.295
+    (spec / "values.csv").write_text("\n".join(rows[:2] + rows[3:]) + "\n")
+    with pytest.raises(SystemExit, match="0 times"):
+        record.frame_inl(tmp_path)
+    (spec / "values.csv").write_text("\n".join(rows[:2] + ["inl,tt,nan,%,schematic"]) + "\n")
+    with pytest.raises(SystemExit, match="nan"):
+        record.frame_inl(tmp_path)
+    with pytest.raises(SystemExit, match="no transistor frame run"):
+        record.frame_inl(tmp_path / "missing")
