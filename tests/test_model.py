@@ -455,7 +455,7 @@ def test_the_record_takes_the_frames_transistor_inl_from_a_run(tmp_path):
     (spec / "values.csv").write_text("\n".join(rows) + "\n")
     assert record.frame_inl(tmp_path) == 0.295
     (spec / "values.csv").write_text("\n".join(rows[:2] + rows[3:]) + "\n")
-    with pytest.raises(SystemExit, match="0 times"):
+    with pytest.raises(SystemExit, match=r"as \[\]"):
         record.frame_inl(tmp_path)
     (spec / "values.csv").write_text("\n".join(rows[:2] + ["inl,tt,nan,%,schematic"]) + "\n")
     with pytest.raises(SystemExit, match="nan"):

@@ -219,19 +219,15 @@ def test_a_missing_device_vector_fails(tmp_path):
         table(tmp_path)
 
 
-def test_a_device_in_no_group_fails(tmp_path):
+@pytest.mark.parametrize("run, device, message", [
+    ("sample_noise.raw", "m.xs.xtrim.xm1.msky130_fd_pr__nfet_01v8", "xtrim.xm1.* no source"),
+    ("clamp_noise.raw", "r.rstray", "rstray"),
+])
+def test_a_device_in_no_group_or_outside_the_fixture_fails(tmp_path, run, device, message):
     runs = spectra()
-    runs["sample_noise.raw"]["m.xs.xtrim.xm1.msky130_fd_pr__nfet_01v8"] = np.full_like(FREQ, 1e-9)
+    runs[run][device] = np.full_like(FREQ, 1e-9)
     write_bench(tmp_path, runs)
-    with pytest.raises(ValueError, match="xtrim.xm1.* no source"):
-        table(tmp_path)
-
-
-def test_a_device_outside_the_fixture_fails(tmp_path):
-    runs = spectra()
-    runs["clamp_noise.raw"]["r.rstray"] = np.full_like(FREQ, 1e-9)
-    write_bench(tmp_path, runs)
-    with pytest.raises(ValueError, match="rstray"):
+    with pytest.raises(ValueError, match=message):
         table(tmp_path)
 
 

@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from readout.model import Model, alternating, linearity  # noqa: E402
 from readout.model_bench import pixel_kind  # noqa: E402
+from datasheet import values  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
@@ -43,21 +44,13 @@ def frame_rows(deck=FRAME_DECK):
 
 def frame_inl(folder):
     """The frame's INL at tt on transistors, in percent, from a signoff run folder's spec/values.csv."""
-    path = Path(folder) / "spec" / "values.csv"
     try:
-        found = [line.split(",") for line in path.read_text().splitlines()[1:]]
-    except OSError as error:
+        found = [value for where, value in values(folder).get("inl", []) if where == "tt"]
+    except (OSError, ValueError) as error:
         raise SystemExit(f"linearity: no transistor frame run: {error}") from None
-    values = [fields[2] for fields in found if len(fields) >= 3 and fields[0] == "inl" and fields[1] == "tt"]
-    if len(values) != 1:
-        raise SystemExit(f"linearity: {path} gives the inl row at tt {len(values)} times, not once")
-    try:
-        value = float(values[0])
-    except ValueError:
-        raise SystemExit(f"linearity: {path} gives the inl row at tt as {values[0]!r}") from None
-    if not np.isfinite(value):
-        raise SystemExit(f"linearity: {path} gives the inl row at tt as {value}")
-    return value
+    if len(found) != 1 or not np.isfinite(found[0]):
+        raise SystemExit(f"linearity: {folder} gives the inl row at tt as {found}, not one finite figure")
+    return found[0]
 
 
 def commit():
