@@ -230,6 +230,12 @@ def amplifier_well(block, x, y):
 
 # Pixel
 
+# The array's pitch, and the pixel's vertical buses on met3 (x of each centre from the pixel's left edge). They
+# cross the pixel from its bottom edge to its top edge, so that abutted pixels and the column circuits join.
+PIXEL_PITCH = 30.0
+PIXEL_BUS = {"COL": 22.5, "DUMP": 23.5, "COMS": 24.5, "COMG": 25.5, "VNW": 26.5, "VCASC": 27.5, "VSS": 28.9}
+PIXEL_BUS_WIDTH = {"VSS": 1.0}
+
 PIXEL_WIDTH, PIXEL_HEIGHT = 92.0, 30.0
 UNIT_PITCH = 6.0
 # The pixel's amplifier well; the middle MPiL copy of the column half sits at the same x
