@@ -9,6 +9,9 @@ Noise: input-referred noise of the column at 50 nA after CDS, by source, an esti
 .include fixtures.spice
 .include noise_column.spice
 
+* Sparse, since the configuration's KLU stops a .noise run
+.option sparse
+
 .param vrst=1.4 vclamp=0.72
 * Mid-swing level of INT for the operating point
 .param vint=1.15

@@ -5,6 +5,9 @@ Model block run: noise of the pixel path and the readout chain at one detector c
 .include "@BENCHES@/fixtures.spice"
 .include "@BENCHES@/noise_column.spice"
 
+* Sparse, since the configuration's KLU stops a .noise run
+.option sparse
+
 .param vrst=1.4 vclamp=0.72 idet=@CURRENT@
 * Mid-swing level of INT for the operating point
 .param vint=1.15
