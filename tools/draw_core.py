@@ -398,147 +398,219 @@ def draw_pixel(layout):
     return pixel
 
 
+# Column circuits
+
+# The column half and the integrator sit at one end of the column's pixel stack, two pitches wide, since
+# neighbouring columns put theirs at opposite ends of the array. Each block is drawn with its far end at the
+# bottom and the pixel stack above its top edge.
+CIRCUIT_WIDTH = 2 * PIXEL_PITCH
+# Every n-well keeps half of nwell.2a (1.27 um) from the slot's edges. A neighbour's n-well may then come
+# within 0.635 um of the edge, so the deep n-well keeps 4.5 um (nwell.7) less that, which also covers half
+# of dnwell.3 (6.3 um).
+WELL_MARGIN = 0.635
+DEEP_WELL_MARGIN = 3.865
+# Vertical met3 lines of the circuits besides the pixel buses (x of each centre): the ports, which enter at
+# the far end, VCOLH, and VCASC where it steps aside for the MIMs. The switched ports run between VSS
+# shields, away from the bias lines.
+CIRCUIT_BUS = {"RESET_B": 2.0, "ISO": 3.0, "CAP4P": 4.0, "SFOUT": 6.0, "VRST": 7.0, "VISO": 8.0, "VBN": 14.0,
+               "VBP": 15.0, "VCOM": 16.0, "VDD": 17.0, "VCOLH": 24.5, "VCASC": 26.0}
+SHIELDS = [1.0, 5.0]
+LINE_WIDTH = 0.5
+
+
+def vertical(block, x, y1, y2, width=LINE_WIDTH):
+    block.box("met3", x - width / 2, y1, x + width / 2, y2)
+
+
+def slot_ring(block, height):
+    """The VSS ring of a block in the slot. Its sides reach the slot's edges on li and met1, where the
+    neighbour's ring joins them."""
+    ring(block, 0, 0, CIRCUIT_WIDTH, height)
+    for left in (0, CIRCUIT_WIDTH - 0.37):
+        block.box("li", left, 0, left + 0.37, height)
+    for left in (0, CIRCUIT_WIDTH - 0.35):
+        block.box("met1", left, 0, left + 0.35, height)
+
+
 # Column half
 
-HALF_HEIGHT = 30.0
-# Heights of the tail's gate line (VBP), the amplifier wells and the pair's gate line (VCOM)
-VBP_Y, HALF_WELL_Y = 10.335, 11.5
-VCOM_Y = HALF_WELL_Y + 10.4
-# Wells of the reference row, the middle one on the pixels' axis
+HALF_HEIGHT = 34.5
+# The tail's gate line (VBP), the two rows of amplifier wells and their VCOM lines
+VBP_Y = 10.335
+HALF_ROW_Y = [11.5, 23.3]
+VCOM_Y = HALF_ROW_Y[1] + 10.4
 WELL_PITCH = 13.8
+# Wells of each row, right-aligned to the slot: lower row (an empty place, a copy, a dummy), upper row (a
+# dummy, two copies). Each MPiL copy has a well beside it and one above or below it.
+HALF_WELL_X = [snap(CIRCUIT_WIDTH - WELL_MARGIN - WELL_WIDTH - (2 - k) * WELL_PITCH) for k in range(3)]
+HALF_WELLS = [[None, "copy", "dummy"], ["dummy", "copy", "copy"]]
 
 
 def draw_column_half(layout):
     half = Block(layout, "column_half")
-    ring(half, 0, 0, PIXEL_WIDTH, HALF_HEIGHT)
+    slot_ring(half, HALF_HEIGHT)
 
     # Tail and well bias in the VDD well, tied along its bottom
-    half.box("nwell", 1.32, 0.62, 60.2, 10.18)
-    tap(half, 1.5, 0.8, 60.0, 1.21, pmos_body=True)
-    tail = mos(half, 2.0, 2.0, 8, 1, fingers=30, pmos=True, source_bar=True, drain_bar=True)
+    half.box("nwell", WELL_MARGIN, 0.62, CIRCUIT_WIDTH - WELL_MARGIN, 10.18)
+    tap(half, 1.2, 0.8, 58.8, 1.21, pmos_body=True)
+    tail = mos(half, 1.2, 2.0, 8, 1, fingers=30, pmos=True, source_bar=True, drain_bar=True)
     half.box("met1", tail.source_bar.left, 1.0, tail.source_bar.right, tail.source_bar.top)
-    well = mos(half, 43.0, 2.0, 16, 0.5, pmos=True, lvt=True, rotate=True)
-    half.box("met1", well.source[0].left, 1.0, well.source[0].right, well.source[0].top)
-    half.box("li", well.gate.left, well.gate.bottom, 60.0, well.gate.top)
-    via(half, 0, 59.8, 2.54)
-    half.box("met1", 59.655, 2.395, 59.945, 3.05)
-    half.box("met1", well.drain[0].right - 0.2, well.drain[0].bottom, 59.945, well.drain[0].top)
-    via(half, 1, 59.8, 2.9)
-    half.wire("met2", 59.8, 2.9, BUS["VNW"], 2.9, 0.3)
-    via(half, 2, BUS["VNW"], 2.9)
-    via(half, 1, 59.7, 1.0)
-    half.wire("met2", 59.7, 1.0, BUS["VDD"], 1.0, 0.3)
-    via(half, 2, BUS["VDD"], 1.0)
+    stack(half, CIRCUIT_BUS["VDD"], 1.005, 1, 2)
+
+    # Tail gate taken out at its left end to VBP
     gate = tail.gate
-    half.box("li", gate.left, gate.bottom, BUS["VBP"] + 0.2, gate.top)
-    stack(half, BUS["VBP"], (gate.bottom + gate.top) / 2, 0, 2)
+    half.box("li", 0.8, gate.bottom, gate.left, gate.top)
+    via(half, 0, 0.9, VBP_Y)
+    via(half, 1, 0.9, VBP_Y)
+    half.wire("met2", 0.9, VBP_Y, CIRCUIT_BUS["VBP"], VBP_Y, 0.3)
+    via(half, 2, CIRCUIT_BUS["VBP"], VBP_Y)
 
-    # Reference row: a dummy, the three MPiL copies and a dummy, each in a well of its own drawn as the pixel's
-    # MPi and MP1 are. MP1's place holds a dummy in every well.
-    well_y = HALF_WELL_Y
-    lefts = [WELL_X + (k - 2) * WELL_PITCH for k in range(5)]
-    copies = []
-    for k, x in enumerate(lefts):
-        pair, injection = amplifier_well(half, x, well_y)
+    # Tail drains to COMS
+    drain_y = (tail.drain_bar.bottom + tail.drain_bar.top) / 2
+    stack(half, PIXEL_BUS["COMS"], drain_y, 1, 2)
 
-        # Injection dummy: gate to the ring's right side, source and drain down to its bottom
-        half.box("li", injection.gate.left, injection.gate.bottom, x + WELL_WIDTH - 0.3, injection.gate.top)
-        for strip in (injection.source[0], injection.drain[0]):
-            centre = (strip.left + strip.right) / 2
-            half.box("met1", strip.left, well_y + 0.3, strip.right, strip.top)
-            via(half, 0, centre, well_y + 0.37)
+    # Well bias diode beside the tail, gate to drain at its right end, drain to VNW
+    well = mos(half, 41.5, 2.0, 16, 0.5, pmos=True, lvt=True, rotate=True)
+    half.box("met1", well.source[0].left, 1.0, well.source[0].right, well.source[0].top)
+    gate, drain = well.gate, well.drain[0]
+    gate_y = 2.54
+    half.box("li", gate.left, gate.bottom, gate.right + 0.35, gate.top)
+    via(half, 0, gate.right + 0.2, gate_y)
+    half.box("met1", drain.right - 0.2, drain.bottom, gate.right + 0.345, drain.top)
+    half.box("met1", gate.right + 0.055, gate_y - 0.145, gate.right + 0.345, drain.top)
+    vnw_y = (drain.bottom + drain.top) / 2
+    via(half, 1, drain.left + 0.5, vnw_y)
+    half.wire("met2", PIXEL_BUS["VNW"], vnw_y, drain.left + 0.5, vnw_y, 0.3)
+    via(half, 2, PIXEL_BUS["VNW"], vnw_y)
 
-        # Rings joined across the gaps on li
-        if k < 4:
-            half.box("li", x + WELL_WIDTH - 0.4, well_y + 4.5, lefts[k + 1] + 0.4, well_y + 5.1)
-
-        if k in (0, 4):
-            # End dummy: gate to the ring's left side, drains to its bottom, sources to its top
-            half.box("li", x + 0.3, pair.gate.bottom, pair.gate.right, pair.gate.top)
-            strip = pair.drain[0]
-            centre = (strip.left + strip.right) / 2
-            half.box("met1", strip.left, well_y + 0.3, strip.right, pair.drain_bar.top)
-            via(half, 0, centre, well_y + 0.37)
-            strip = pair.source[0]
-            via(half, 0, (strip.left + strip.right) / 2, well_y + 9.75)
-        else:
-            copies.append((x, pair))
-
-    # MPiL copies: gates to VCOM as the pixel's MPi gate goes to DET, sources on COMS, drains on COMG
-    for x, pair in copies:
-        gate_y = (pair.gate.bottom + pair.gate.top) / 2
-        half.box("li", x + 0.765, pair.gate.bottom, pair.gate.left, pair.gate.top)
-        via(half, 0, x + 0.93, gate_y)
-        half.box("met1", x + 0.78, gate_y - 0.15, x + 1.08, VCOM_Y + 0.15)
-        via(half, 1, x + 0.93, VCOM_Y)
-        via(half, 1, pair.source_bar.right - 0.115, well_y + 9.65)
-        via(half, 1, (pair.drain[0].left + pair.drain[0].right) / 2, well_y + 1.0)
-    first, last = copies[0], copies[-1]
-    half.wire("met2", 0.2, VCOM_Y, last[0] + 0.93, VCOM_Y, 0.3)
-    coms_y, comg_y = well_y + 9.65, well_y + 1.0
-    half.wire("met2", first[1].source_bar.right - 0.115, coms_y, BUS["COMS"], coms_y, 0.3)
-    via(half, 2, BUS["COMS"], coms_y)
-    half.wire("met2", (first[1].drain[0].left + first[1].drain[0].right) / 2, comg_y, BUS["COMG"], comg_y, 0.3)
-    via(half, 2, BUS["COMG"], comg_y)
-
-    # Tail drains up to COMS in the gap left of the middle well
-    riser = lefts[2] - (WELL_PITCH - WELL_WIDTH) / 2
-    half.box("met1", riser - 0.15, tail.drain_bar.bottom, riser + 0.15, coms_y + 0.15)
-    via(half, 1, riser, coms_y)
-
-    # Rings to VNW at the right dummy's right side
-    tie = lefts[4] + WELL_WIDTH - 0.385
-    via(half, 0, tie, well_y + 4.8)
-    via(half, 1, tie, well_y + 4.8)
-    half.wire("met2", tie, well_y + 4.8, BUS["VNW"], well_y + 4.8, 0.3)
-    via(half, 2, BUS["VNW"], well_y + 4.8)
-
-    # Diode load above the row: gates tied to the drain bar, sources on a VSS line
-    vss_y = 22.95
-    load = mos(half, 30.0, 23.3, 2, 2, fingers=3, source_bar=True, drain_bar=True)
-    gate_y = (load.gate.bottom + load.gate.top) / 2
-    via(half, 0, 33.58, gate_y)
-    half.box("met1", 33.435, gate_y - 0.145, 33.725, load.drain_bar.top)
-    comg_top = (load.drain_bar.bottom + load.drain_bar.top) / 2
-    via(half, 1, load.drain_bar.right - 0.16, comg_top)
-    half.wire("met2", load.drain_bar.right - 0.16, comg_top, BUS["COMG"], comg_top, 0.3)
-    via(half, 2, BUS["COMG"], comg_top)
-    via(half, 1, load.source_bar.right - 0.16, vss_y)
-    half.wire("met2", load.source_bar.right - 0.16, vss_y, BUS["VSS"], vss_y, 0.3)
-    via(half, 2, BUS["VSS"], vss_y)
-
-    # Well bias sink
-    sink = mos(half, 62.0, 23.0, 4, 1)
+    # Diode load and well bias sink left of the lower row, sources on a VSS strip from the ring
+    vss_y = 11.7
+    half.box("met1", 0.06, vss_y - 0.15, 10.5, vss_y + 0.15)
+    sink = mos(half, 1.0, 12.3, 4, 1)
     strip = sink.source[0]
-    half.box("met1", strip.left, vss_y - 0.15, strip.right, strip.top)
-    via(half, 1, (strip.left + strip.right) / 2, vss_y)
-    strip = sink.drain[0]
-    via(half, 1, (strip.left + strip.right) / 2, 25.0)
-    half.wire("met2", (strip.left + strip.right) / 2, 25.0, BUS["VNW"], 25.0, 0.3)
-    via(half, 2, BUS["VNW"], 25.0)
+    half.box("met1", strip.left, vss_y, strip.right, strip.top)
     gate = sink.gate
-    half.box("li", gate.left, gate.bottom, BUS["VBN"] + 0.2, gate.top)
-    stack(half, BUS["VBN"], (gate.bottom + gate.top) / 2, 0, 2)
+    vbn_y = (gate.bottom + gate.top) / 2
+    half.box("li", gate.left, gate.bottom, CIRCUIT_BUS["VBN"] + 0.165, gate.top)
+    stack(half, CIRCUIT_BUS["VBN"], vbn_y, 0, 2)
+    strip = sink.drain[0]
+    sink_vnw_y = 17.2
+    half.box("met1", strip.left, strip.bottom, strip.right, sink_vnw_y + 0.15)
+    via(half, 1, (strip.left + strip.right) / 2, sink_vnw_y)
+    half.wire("met2", (strip.left + strip.right) / 2, sink_vnw_y, PIXEL_BUS["VNW"], sink_vnw_y, 0.3)
+    via(half, 2, PIXEL_BUS["VNW"], sink_vnw_y)
+
+    load = mos(half, 3.0, 12.3, 2, 2, fingers=3, source_bar=True, drain_bar=True)
+    half.box("nsdm", sink.diff.left - 0.125, load.diff.bottom - 0.125, load.diff.right + 0.125, sink.diff.top + 0.125)
+    half.box("met1", load.source_bar.left, vss_y - 0.15, load.source_bar.right, load.source_bar.top)
+    gate_y = (load.gate.bottom + load.gate.top) / 2
+    middle = load.diff.left + SD + (2 + SD) + 1.0
+    via(half, 0, middle, gate_y)
+    half.box("met1", middle - 0.145, gate_y - 0.145, middle + 0.145, load.drain_bar.top)
+    comg_y = (load.drain_bar.bottom + load.drain_bar.top) / 2
+    via(half, 1, load.drain_bar.right - 0.16, comg_y)
+    half.wire("met2", load.drain_bar.right - 0.16, comg_y, PIXEL_BUS["COMG"], comg_y, 0.3)
+    via(half, 2, PIXEL_BUS["COMG"], comg_y)
+
+    # Reference rows: the three MPiL copies and two dummies, each in a well drawn as the pixel's MPi and MP1
+    # are. MP1's place holds a dummy in every well.
+    for row_y, kinds in zip(HALF_ROW_Y, HALF_WELLS):
+        copies = []
+        placed = [(x, kind) for x, kind in zip(HALF_WELL_X, kinds) if kind]
+        for k, (x, kind) in enumerate(placed):
+            pair, injection = amplifier_well(half, x, row_y)
+
+            # Injection dummy: gate to the ring's right side, source and drain down to its bottom
+            half.box("li", injection.gate.left, injection.gate.bottom, x + WELL_WIDTH - 0.3, injection.gate.top)
+            for strip in (injection.source[0], injection.drain[0]):
+                centre = (strip.left + strip.right) / 2
+                half.box("met1", strip.left, row_y + 0.3, strip.right, strip.top)
+                via(half, 0, centre, row_y + 0.37)
+
+            # Rings joined across the gaps on li
+            if k + 1 < len(placed):
+                half.box("li", x + WELL_WIDTH - 0.4, row_y + 4.5, placed[k + 1][0] + 0.4, row_y + 5.1)
+
+            if kind == "dummy":
+                # Gate to the ring's left side, drains to its bottom, sources to its top
+                half.box("li", x + 0.3, pair.gate.bottom, pair.gate.right, pair.gate.top)
+                strip = pair.drain[0]
+                centre = (strip.left + strip.right) / 2
+                half.box("met1", strip.left, row_y + 0.3, strip.right, pair.drain_bar.top)
+                via(half, 0, centre, row_y + 0.37)
+                strip = pair.source[0]
+                via(half, 0, (strip.left + strip.right) / 2, row_y + 9.75)
+            else:
+                copies.append((x, pair))
+
+        # Copies: gates to VCOM as the pixel's MPi gate goes to DET, sources on COMS, drains on COMG
+        coms_y, comg_y, vcom_y = row_y + 9.65, row_y + 1.0, row_y + 10.4
+        for x, pair in copies:
+            gate_y = (pair.gate.bottom + pair.gate.top) / 2
+            half.box("li", x + 0.765, pair.gate.bottom, pair.gate.left, pair.gate.top)
+            via(half, 0, x + 0.93, gate_y)
+            half.box("met1", x + 0.78, gate_y - 0.15, x + 1.08, vcom_y + 0.15)
+            via(half, 1, x + 0.93, vcom_y)
+            via(half, 1, pair.source_bar.right - 0.115, coms_y)
+            via(half, 1, (pair.drain[0].left + pair.drain[0].right) / 2, comg_y)
+        last = copies[-1][1]
+        half.wire("met2", CIRCUIT_BUS["VCOM"], vcom_y, copies[-1][0] + 0.93, vcom_y, 0.3)
+        via(half, 2, CIRCUIT_BUS["VCOM"], vcom_y)
+        half.wire("met2", PIXEL_BUS["COMS"], coms_y, last.source_bar.right - 0.115, coms_y, 0.3)
+        via(half, 2, PIXEL_BUS["COMS"], coms_y)
+        half.wire("met2", PIXEL_BUS["COMG"], comg_y, (last.drain[0].left + last.drain[0].right) / 2, comg_y, 0.3)
+        via(half, 2, PIXEL_BUS["COMG"], comg_y)
+
+        # Rings to VNW from the first well's side that faces the VNW line
+        first = placed[0][0]
+        tie = first + 0.385 if first > PIXEL_BUS["VNW"] else first + WELL_WIDTH - 0.385
+        via(half, 0, tie, row_y + 4.8)
+        via(half, 1, tie, row_y + 4.8)
+        half.wire("met2", tie, row_y + 4.8, PIXEL_BUS["VNW"], row_y + 4.8, 0.3)
+        via(half, 2, PIXEL_BUS["VNW"], row_y + 4.8)
+
+    # Vertical lines: the pixel buses from the top edge, the bias lines from the bottom edge
+    top = HALF_HEIGHT
+    for name in ("COL", "DUMP", "VCASC", "VSS"):
+        vertical(half, PIXEL_BUS[name], 0, top, PIXEL_BUS_WIDTH.get(name, LINE_WIDTH))
+    vertical(half, PIXEL_BUS["COMS"], drain_y - 0.25, top)
+    vertical(half, PIXEL_BUS["COMG"], HALF_ROW_Y[0] + 0.75, top)
+    vertical(half, PIXEL_BUS["VNW"], vnw_y - 0.25, top)
+    vertical(half, CIRCUIT_BUS["VDD"], 0, 1.255)
+    vertical(half, CIRCUIT_BUS["VBP"], 0, VBP_Y + 0.25)
+    vertical(half, CIRCUIT_BUS["VBN"], 0, vbn_y + 0.25)
+    vertical(half, CIRCUIT_BUS["VCOM"], 0, VCOM_Y + 0.25)
 
     # Ring to the VSS bus
-    stack(half, BUS["VSS"] + 0.2, HALF_HEIGHT - 0.205, 1, 2)
+    stack(half, PIXEL_BUS["VSS"], HALF_HEIGHT - 0.25, 1, 2)
     return half
 
 
 # Integrator
 
-INTEGRATOR_HEIGHT = 66.7
-ROW_Y = 38.0
+# Cext and Cint one above the other at the far end, right of the port lines, on one VSS plate. The MIMs keep
+# half of capm.11 (1.34 um to unrelated met3) from the slot's right edge, and every other met3 line keeps as
+# much from the left edge, so that a neighbour's port lines may abut.
+MIM_SIZE = 31.5
+MIM_X = snap(CIRCUIT_WIDTH - 0.67 - MIM_SIZE)
+MIM_Y = {"EXT": 1.14, "INT": 33.48}
+PLATE_TOP = snap(MIM_Y["INT"] + MIM_SIZE + 0.14)
+# The device rows above the plate: the lower row's tap, its devices, then the lines
+BASE_Y = snap(PLATE_TOP + 1.5)
+ROW_Y = snap(BASE_Y + 2.0)
 # The integrator's lines, one met2 track each between its two device rows: first those of the lower row
 # alone, then those that both rows reach, then those of the upper row alone. Two VSS lines keep RESET_B
-# off the bias lines and the gate drive's switched lines off the upper row and pixel 0 above it.
+# off the bias lines and the gate drive's switched lines off the upper row and the column half above it.
 LINES = ["SFOUT", "DUMP", "INT", "EXT", "CAP4P", "CAP4P_B", "VRST", "RESET_B", "VSS_RESET", "VBN", "VISO", "COL",
          "GATE", "VCOLH", "HOLD", "OFF_B", "OFF", "ON_D", "ON_B", "ON", "ISO_B", "ISO", "VSS_UPPER"]
-LINE_Y = {name: snap(47.2 + 0.6 * k) for k, name in enumerate(LINES)}
+LINE_Y = {name: snap(BASE_Y + 11.2 + 0.6 * k) for k, name in enumerate(LINES)}
 # The upper row faces its lines, gates down, with VDD on met2 above it
 UPPER_Y = snap(LINE_Y["VSS_UPPER"] + 0.9)
 UPPER_VDD_Y = snap(UPPER_Y + 4.35)
+INTEGRATOR_HEIGHT = snap(UPPER_Y + 5.4)
 INTEGRATOR_PORTS = ["SFOUT", "VISO", "ISO", "VRST", "RESET_B", "CAP4P"]
+# The COL holder's replica, below the lower row left of the plate
+REPLICA_Y = snap(BASE_Y - 6.6)
 
 
 def mim(block, x, y, w, l):
@@ -590,69 +662,79 @@ class Lines:
 
 def draw_integrator(layout):
     integrator = Block(layout, "integrator")
-    ring(integrator, 0, 0, PIXEL_WIDTH, INTEGRATOR_HEIGHT)
+    slot_ring(integrator, INTEGRATOR_HEIGHT)
     lines = Lines(integrator, LINE_Y)
+    top = INTEGRATOR_HEIGHT
 
-    # Cint and Cext side by side on one VSS plate, which reaches the VSS bus
-    integrator.box("met3", 1.0, 1.0, 67.0, 34.5)
-    integrator.box("met3", 67.0, 3.0, BUS["VSS"] + 0.5, 6.0)
-    mim(integrator, 2.0, 2.0, 31.5, 31.5)
-    mim(integrator, 34.5, 2.0, 31.5, 31.5)
-    for x, name in ((20.0, "INT"), (50.0, "EXT")):
-        integrator.box("met4", x - 0.25, 33.0, x + 0.25, LINE_Y[name])
+    # Cext below Cint on one VSS plate, which the VSS bus reaches from above
+    integrator.box("met3", MIM_X - 0.14, MIM_Y["EXT"] - 0.14, MIM_X + MIM_SIZE + 0.14, PLATE_TOP)
+    for name in ("EXT", "INT"):
+        mim(integrator, MIM_X, MIM_Y[name], MIM_SIZE, MIM_SIZE)
+
+    # Top plates to their lines on met4: Cint's straight up, Cext's round Cint's left side
+    plate_top = MIM_Y["INT"] + MIM_SIZE - 0.1
+    int_x, ext_x, side_x, jog_y = 45.0, 30.0, 26.5, snap(PLATE_TOP + 0.6)
+    integrator.box("met4", int_x - 0.25, plate_top - 0.5, int_x + 0.25, LINE_Y["INT"])
+    integrator.box("met4", side_x - 0.25, MIM_Y["INT"] - 2.0, MIM_X + 0.2, MIM_Y["INT"] - 1.0)
+    integrator.box("met4", side_x - 0.25, MIM_Y["INT"] - 2.0, side_x + 0.25, jog_y + 0.25)
+    integrator.box("met4", side_x - 0.25, jog_y - 0.25, ext_x + 0.25, jog_y + 0.25)
+    integrator.box("met4", ext_x - 0.25, jog_y - 0.25, ext_x + 0.25, LINE_Y["EXT"])
+    for x, name in ((int_x, "INT"), (ext_x, "EXT")):
         stack(integrator, x, LINE_Y[name], 2, 3)
         lines.reach(name, x)
 
-    # Power rails under the row: p tap for VSS, VDD on met2
-    vdd_y, vss_y = 37.0, 36.205
-    tap(integrator, 7.0, 36.0, 49.8, 36.41)
-    via(integrator, 1, 49.5, vss_y)
-    integrator.wire("met2", 49.5, vss_y, BUS["VSS"] + 0.2, vss_y, 0.3)
-    via(integrator, 2, BUS["VSS"] + 0.2, vss_y)
-    integrator.wire("met2", 4.435, vdd_y, BUS["VDD"], vdd_y, 0.3)
-    via(integrator, 2, BUS["VDD"], vdd_y)
+    # Power rails under the lower row: p tap for VSS, VDD on met2
+    vdd_y, vss_y = snap(BASE_Y + 1.0), snap(BASE_Y + 0.205)
+    tap(integrator, 9.87, BASE_Y, 45.55, BASE_Y + 0.41)
+    via(integrator, 1, 45.25, vss_y)
+    integrator.wire("met2", 45.25, vss_y, CIRCUIT_WIDTH - 0.205, vss_y, 0.3)
+    via(integrator, 1, CIRCUIT_WIDTH - 0.205, vss_y)
+    integrator.wire("met2", 7.3, vdd_y, 46.8, vdd_y, 0.3)
+    via(integrator, 2, CIRCUIT_BUS["VDD"], vdd_y)
 
-    # Follower in its own deep n-well; its p-well is tapped to the source
-    integrator.box("dnwell", 1.0, 36.5, 6.03, 48.03)
-    integrator.box("nwell", 0.6, 36.1, 6.43, 37.53)
-    integrator.box("nwell", 0.6, 47.0, 6.43, 48.43)
-    integrator.box("nwell", 0.6, 37.53, 2.03, 47.0)
-    integrator.box("nwell", 5.0, 37.53, 6.43, 47.0)
-    ring(integrator, 1.11, 36.61, 5.92, 47.92, pmos_body=True, metal=False)
-    via(integrator, 0, 5.715, vdd_y)
-    via(integrator, 1, 5.715, vdd_y)
-    tap(integrator, 2.2, ROW_Y, 2.61, ROW_Y + 8)
-    follower = mos(integrator, 3.0, ROW_Y, 8, 1)
-    integrator.box("met1", 2.26, 45.4, follower.source[0].right, 45.7)
+    # Follower in its own deep n-well, which keeps its margin from the slot's edge; its p-well is tapped to
+    # the source
+    left = DEEP_WELL_MARGIN
+    integrator.box("dnwell", left, BASE_Y + 0.5, left + 5.03, BASE_Y + 12.03)
+    integrator.box("nwell", left - 0.4, BASE_Y + 0.1, left + 5.43, BASE_Y + 1.53)
+    integrator.box("nwell", left - 0.4, BASE_Y + 11.0, left + 5.43, BASE_Y + 12.43)
+    integrator.box("nwell", left - 0.4, BASE_Y + 1.53, left + 1.03, BASE_Y + 11.0)
+    integrator.box("nwell", left + 4.0, BASE_Y + 1.53, left + 5.43, BASE_Y + 11.0)
+    ring(integrator, left + 0.11, BASE_Y + 0.61, left + 4.92, BASE_Y + 11.92, pmos_body=True, metal=False)
+    via(integrator, 0, left + 4.715, vdd_y)
+    via(integrator, 1, left + 4.715, vdd_y)
+    tap(integrator, left + 1.2, ROW_Y, left + 1.61, ROW_Y + 8)
+    follower = mos(integrator, left + 2.0, ROW_Y, 8, 1)
+    integrator.box("met1", left + 1.26, BASE_Y + 9.4, follower.source[0].right, BASE_Y + 9.7)
     lines.strip("SFOUT", follower.source[0])
     strip = follower.drain[0]
     integrator.box("met1", strip.left, vdd_y - 0.15, strip.right, strip.top)
     via(integrator, 1, (strip.left + strip.right) / 2, vdd_y)
-    lines.gate("INT", follower, 3.9)
+    lines.gate("INT", follower, left + 2.9)
 
     # Follower sink and DUMP holder
-    sink = mos(integrator, 8.0, ROW_Y, 4, 1, fingers=4, source_bar=True, drain_bar=True)
+    sink = mos(integrator, 10.865, ROW_Y, 4, 1, fingers=4, source_bar=True, drain_bar=True)
     integrator.box("met1", sink.source_bar.left, vss_y, sink.source_bar.right, sink.source_bar.top)
     lines.strip("SFOUT", integrator.box("met1", sink.drain[0].left, sink.drain_bar.bottom, sink.drain[0].right,
                                         sink.drain_bar.top))
-    lines.gate("VBN", sink, 7.6)
-    holder = mos(integrator, 15.0, ROW_Y, 4, 1, fingers=15, lvt=True, source_bar=True, drain_bar=True)
+    lines.gate("VBN", sink, 10.465)
+    holder = mos(integrator, 17.865, ROW_Y, 4, 1, fingers=15, lvt=True, source_bar=True, drain_bar=True)
     for strip in (holder.source[0], holder.source[-1]):
         integrator.box("met1", strip.left, vdd_y, strip.right, holder.source_bar.top)
         via(integrator, 1, (strip.left + strip.right) / 2, vdd_y)
     lines.strip("DUMP", integrator.box("met1", holder.drain[0].left, holder.drain_bar.bottom, holder.drain[0].right,
                                        holder.drain_bar.top))
-    lines.gate("VISO", holder, 14.6)
+    lines.gate("VISO", holder, 17.465)
 
     # Single devices: (x, w, l, lvt, gate, source, drain); a source on VSS or VDD runs down to its tap
-    nmos = [(36.5, 4, 1, True, "GATE", "COL", "INT"), (39.5, 2, 0.15, False, "CAP4P", "EXT", "INT"),
-            (47.5, 0.42, 0.15, False, "CAP4P", "VSS", "CAP4P_B")]
-    pmos = [(51.0, 8, 0.15, False, "RESET_B", "VRST", "INT"), (53.0, 4, 0.15, False, "CAP4P_B", "EXT", "INT"),
-            (55.0, 4, 0.15, False, "CAP4P", "VRST", "EXT"), (61.0, 0.84, 0.15, False, "CAP4P", "VDD", "CAP4P_B")]
-    integrator.box("nwell", 50.0, 35.7, 62.5, 46.3)
-    tap(integrator, 50.5, 36.0, 62.0, 36.41, pmos_body=True)
-    integrator.box("met1", 50.64, 36.2, 50.96, vdd_y)
-    via(integrator, 1, 50.8, vdd_y)
+    nmos = [(39.365, 4, 1, True, "GATE", "COL", "INT"), (42.365, 2, 0.15, False, "CAP4P", "EXT", "INT"),
+            (44.865, 0.42, 0.15, False, "CAP4P", "VSS", "CAP4P_B")]
+    pmos = [(47.0, 8, 0.15, False, "RESET_B", "VRST", "INT"), (49.0, 4, 0.15, False, "CAP4P_B", "EXT", "INT"),
+            (51.0, 4, 0.15, False, "CAP4P", "VRST", "EXT"), (53.0, 0.84, 0.15, False, "CAP4P", "VDD", "CAP4P_B")]
+    integrator.box("nwell", 46.0, BASE_Y - 0.3, 54.5, BASE_Y + 10.3)
+    tap(integrator, 46.5, BASE_Y, 54.0, BASE_Y + 0.41, pmos_body=True)
+    integrator.box("met1", 46.64, BASE_Y + 0.2, 46.96, vdd_y)
+    via(integrator, 1, 46.8, vdd_y)
     for is_pmos, devices in ((False, nmos), (True, pmos)):
         for x, w, l, lvt, gate, source, drain in devices:
             device = mos(integrator, x, ROW_Y, w, l, pmos=is_pmos, lvt=lvt)
@@ -664,49 +746,55 @@ def draw_integrator(layout):
             else:
                 lines.strip(source, strip)
 
+    # COL holder's replica left of the plate: sources on VDD below, drains on VCOLH above, its gate taken out
+    # at its left end to VISO
+    replica = mos(integrator, 1.5, REPLICA_Y, 4, 1, fingers=20, lvt=True, source_bar=True, drain_bar=True)
+    bar_y = (replica.source_bar.bottom + replica.source_bar.top) / 2
+    stack(integrator, CIRCUIT_BUS["VDD"], bar_y, 1, 2)
+    gate = replica.gate
+    gate_y = (gate.bottom + gate.top) / 2
+    integrator.box("li", 0.935, gate.bottom, gate.left, gate.top)
+    via(integrator, 0, 1.1, gate_y)
+    via(integrator, 1, 1.1, gate_y)
+    integrator.wire("met2", 1.1, gate_y, CIRCUIT_BUS["VISO"], gate_y, 0.3)
+    via(integrator, 2, CIRCUIT_BUS["VISO"], gate_y)
+    vcolh_y = (replica.drain_bar.bottom + replica.drain_bar.top) / 2
+    stack(integrator, CIRCUIT_BUS["VCOLH"], vcolh_y, 1, 2)
+
     # Upper row: COL holder and the Miso gate drive
-    top = INTEGRATOR_HEIGHT - 0.3
-    integrator.wire("met2", 2.0, UPPER_VDD_Y, BUS["VDD"], UPPER_VDD_Y, 0.3)
-    via(integrator, 2, BUS["VDD"], UPPER_VDD_Y)
+    integrator.wire("met2", 2.0, UPPER_VDD_Y, 37.8, UPPER_VDD_Y, 0.3)
+    via(integrator, 2, CIRCUIT_BUS["VDD"], UPPER_VDD_Y)
 
     def to_rail(strip, net):
         """A source on VSS runs up to the ring, one on VDD up to the met2 rail."""
         if net == "VSS":
-            integrator.box("met1", strip.left, strip.bottom, strip.right, top)
+            integrator.box("met1", strip.left, strip.bottom, strip.right, top - 0.3)
         else:
             integrator.box("met1", strip.left, strip.bottom, strip.right, UPPER_VDD_Y + 0.15)
             via(integrator, 1, (strip.left + strip.right) / 2, UPPER_VDD_Y)
 
-    # VCOLH replica, drains on the VCOLH bar towards the lines, sources on the VDD bar above
-    replica = mos(integrator, 2.0, UPPER_Y, 4, 1, fingers=20, lvt=True, flip=True, source_bar=True, drain_bar=True)
-    for strip in replica.source[::2]:
-        via(integrator, 1, (strip.left + strip.right) / 2, UPPER_VDD_Y)
-    strip = replica.drain[len(replica.drain) // 2]
-    lines.strip("VCOLH", integrator.box("met1", strip.left, replica.drain_bar.bottom, strip.right,
-                                        replica.drain_bar.top))
-    lines.gate("VISO", replica, 1.6)
-    sink = mos(integrator, 29.0, UPPER_Y, 4, 1, flip=True)
-    lines.gate("VBN", sink, 28.6)
+    sink = mos(integrator, 2.0, UPPER_Y, 4, 1, flip=True)
+    lines.gate("VBN", sink, 1.6)
     lines.strip("VCOLH", sink.drain[0])
     to_rail(sink.source[0], "VSS")
 
     # Single devices: (x, w, l, lvt, gate, source, drain). Each series pair of the NOR gates meets on a met1
     # bridge (ON_MID, OFF_MID); the upper device of a pair takes its gate out on its right, clear of the bridge,
     # and every other device on its left.
-    nmos = [(31.6, 0.42, 0.15, True, "HOLD", "VCOLH", "COL"),
-            (33.4, 0.42, 0.15, False, "ISO", "VSS", "ISO_B"),
-            (34.9, 0.42, 0.15, False, "ISO_B", "VSS", "ON"), (36.4, 0.42, 0.15, False, "HOLD", "VSS", "ON"),
-            (37.9, 0.42, 0.15, False, "ISO", "VSS", "OFF"), (39.4, 0.42, 0.15, False, "ON_D", "VSS", "OFF"),
-            (40.9, 0.42, 0.15, False, "ON", "VSS", "ON_B"), (42.4, 0.42, 0.15, False, "ON_B", "VSS", "ON_D"),
-            (43.9, 0.42, 0.15, False, "OFF", "VSS", "OFF_B"), (45.4, 0.42, 0.15, False, "OFF_B", "VSS", "HOLD"),
-            (46.9, 0.42, 0.15, False, "OFF", "VSS", "GATE"), (48.4, 1, 0.15, True, "ON", "GATE", "VISO")]
-    pmos = [(50.6, 1, 0.35, True, "ON_B", "GATE", "VISO"),
-            (52.3, 0.84, 0.15, False, "ISO", "VDD", "ISO_B"),
-            (53.8, 1.26, 0.15, False, "HOLD", "VDD", "ON_MID"), (54.8, 1.26, 0.15, False, "ISO_B", "ON_MID", "ON"),
-            (56.9, 1.26, 0.15, False, "ON_D", "VDD", "OFF_MID"), (57.9, 1.26, 0.15, False, "ISO", "OFF_MID", "OFF"),
-            (60.0, 0.84, 0.15, False, "ON", "VDD", "ON_B"), (61.5, 0.84, 0.15, False, "ON_B", "VDD", "ON_D"),
-            (63.0, 0.84, 0.15, False, "OFF", "VDD", "OFF_B"), (64.5, 0.84, 0.15, False, "OFF_B", "VDD", "HOLD")]
-    well_left, well_right, tap_y = 49.9, 65.8, snap(UPPER_Y + 1.71)
+    nmos = [(4.6, 0.42, 0.15, True, "HOLD", "VCOLH", "COL"),
+            (6.4, 0.42, 0.15, False, "ISO", "VSS", "ISO_B"),
+            (7.9, 0.42, 0.15, False, "ISO_B", "VSS", "ON"), (9.4, 0.42, 0.15, False, "HOLD", "VSS", "ON"),
+            (10.9, 0.42, 0.15, False, "ISO", "VSS", "OFF"), (12.4, 0.42, 0.15, False, "ON_D", "VSS", "OFF"),
+            (13.9, 0.42, 0.15, False, "ON", "VSS", "ON_B"), (15.4, 0.42, 0.15, False, "ON_B", "VSS", "ON_D"),
+            (16.9, 0.42, 0.15, False, "OFF", "VSS", "OFF_B"), (18.4, 0.42, 0.15, False, "OFF_B", "VSS", "HOLD"),
+            (19.9, 0.42, 0.15, False, "OFF", "VSS", "GATE"), (21.4, 1, 0.15, True, "ON", "GATE", "VISO")]
+    pmos = [(23.6, 1, 0.35, True, "ON_B", "GATE", "VISO"),
+            (25.3, 0.84, 0.15, False, "ISO", "VDD", "ISO_B"),
+            (26.8, 1.26, 0.15, False, "HOLD", "VDD", "ON_MID"), (27.8, 1.26, 0.15, False, "ISO_B", "ON_MID", "ON"),
+            (29.9, 1.26, 0.15, False, "ON_D", "VDD", "OFF_MID"), (30.9, 1.26, 0.15, False, "ISO", "OFF_MID", "OFF"),
+            (33.0, 0.84, 0.15, False, "ON", "VDD", "ON_B"), (34.5, 0.84, 0.15, False, "ON_B", "VDD", "ON_D"),
+            (36.0, 0.84, 0.15, False, "OFF", "VDD", "OFF_B"), (37.5, 0.84, 0.15, False, "OFF_B", "VDD", "HOLD")]
+    well_left, well_right, tap_y = 22.9, 38.8, snap(UPPER_Y + 1.71)
     integrator.box("nwell", well_left, UPPER_Y - 0.3, well_right, tap_y + 0.59)
     tap(integrator, well_left + 0.3, tap_y, well_right - 0.3, tap_y + 0.41, pmos_body=True)
     bridges = {}
@@ -722,26 +810,87 @@ def draw_integrator(layout):
                 else:
                     lines.strip(net, strip)
     # Each pair's bridge, and one implant over the pair, since its devices sit closer than the implant spacing
-    for (left, first), (right, second) in bridges.values():
+    for (left_device, first), (right_device, second) in bridges.values():
         integrator.box("met1", first.left, max(first.bottom, second.bottom), second.right, min(first.top, second.top))
-        integrator.box("psdm", left.diff.left - 0.125, left.diff.bottom - 0.125, right.diff.right + 0.125,
-                       right.diff.top + 0.125)
+        integrator.box("psdm", left_device.diff.left - 0.125, left_device.diff.bottom - 0.125,
+                       right_device.diff.right + 0.125, right_device.diff.top + 0.125)
 
-    # Ports on the left edge, buses on the right, VSS lines tied at both ends
+    # Vertical lines: the ports from the far end, the pixel buses from the top edge
+    for name in ("VBN", "VBP", "VCOM", "VDD"):
+        vertical(integrator, CIRCUIT_BUS[name], 0, top)
+
+    # VCASC steps left above the plate, clear of the MIMs
+    step_y = snap(BASE_Y + 5.0)
+    vertical(integrator, PIXEL_BUS["VCASC"], step_y - 0.25, top)
+    integrator.box("met3", CIRCUIT_BUS["VCASC"] - 0.25, step_y - 0.25, PIXEL_BUS["VCASC"] + 0.25, step_y + 0.25)
+    vertical(integrator, CIRCUIT_BUS["VCASC"], 0, step_y + 0.25)
     for name in INTEGRATOR_PORTS:
-        lines.reach(name, 0.2)
+        vertical(integrator, CIRCUIT_BUS[name], 0, LINE_Y[name] + 0.25)
+    for name in INTEGRATOR_PORTS + ["VBN"]:
+        via(integrator, 2, CIRCUIT_BUS[name], LINE_Y[name])
+        lines.reach(name, CIRCUIT_BUS[name])
+    for name in ("COL", "DUMP"):
+        x = PIXEL_BUS[name]
+        vertical(integrator, x, LINE_Y[name] - 0.25, top)
+        via(integrator, 2, x, LINE_Y[name])
+        lines.reach(name, x)
+    x = CIRCUIT_BUS["VCOLH"]
+    vertical(integrator, x, vcolh_y - 0.25, LINE_Y["VCOLH"] + 0.25)
+    via(integrator, 2, x, LINE_Y["VCOLH"])
+    lines.reach("VCOLH", x)
+    vss = PIXEL_BUS["VSS"]
+    vertical(integrator, vss, PLATE_TOP - 0.5, top, PIXEL_BUS_WIDTH.get("VSS", LINE_WIDTH))
+
+    # VSS lines across the slot, tied to the ring at both ends, to the shields and to the VSS bus
+    for x in SHIELDS:
+        vertical(integrator, x, 0.05, LINE_Y["VSS_UPPER"] + 0.25)
+        stack(integrator, x, 0.3, 1, 2)
     for name in ("VSS_RESET", "VSS_UPPER"):
+        integrator.box("met2", 0, LINE_Y[name] - 0.16, CIRCUIT_WIDTH, LINE_Y[name] + 0.16)
         lines.drop(name, 0.205)
-        lines.reach(name, BUS["VSS"] + 0.2)
-        via(integrator, 2, BUS["VSS"] + 0.2, LINE_Y[name])
-    for name in ("VBN", "DUMP", "COL"):
-        lines.reach(name, BUS[name])
-        via(integrator, 2, BUS[name], LINE_Y[name])
+        lines.drop(name, CIRCUIT_WIDTH - 0.205)
+        for x in SHIELDS + [vss]:
+            via(integrator, 2, x, LINE_Y[name])
     lines.draw()
 
     # Ring to the VSS bus
-    stack(integrator, BUS["VSS"] + 0.2, INTEGRATOR_HEIGHT - 0.205, 1, 2)
+    stack(integrator, vss, top - 0.25, 1, 2)
     return integrator
+
+
+# Column circuits in place
+
+CIRCUIT_HEIGHT = snap(INTEGRATOR_HEIGHT + HALF_HEIGHT)
+# Ports of the column circuits on met3: those of the far end, then those of the pixel end
+FAR_PORTS = ["VCASC", "VCOM", "SFOUT", "VISO", "ISO", "VRST", "RESET_B", "CAP4P", "VBP", "VBN", "VDD", "VSS"]
+NEAR_PORTS = ["COL", "DUMP", "COMS", "COMG", "VNW"]
+
+
+def circuit_ports():
+    """Each port's place in the circuits, x from the left edge and y from the far end."""
+    far = {name: CIRCUIT_BUS.get(name) for name in FAR_PORTS}
+    far["VSS"] = SHIELDS[0]
+    ports = {name: (x, 0.3) for name, x in far.items()}
+    ports.update({name: (PIXEL_BUS[name], CIRCUIT_HEIGHT - 0.3) for name in NEAR_PORTS})
+    return ports
+
+
+def place_column_circuits(layout, column, x, y, mirrored=False, suffix=""):
+    """Places the integrator and the column half in a column cell, their pixel end on height y: below it, or
+    mirrored about the horizontal axis above it. Labels every port of the circuits, its name followed by
+    suffix, and returns the height of the far end."""
+    blocks = []
+    for name, draw in (("integrator", draw_integrator), ("column_half", draw_column_half)):
+        cell = layout.cell(name)
+        blocks.append(cell if cell is not None else draw(layout).cell)
+    sign = -1 if mirrored else 1
+    far = y - sign * CIRCUIT_HEIGHT
+    for cell, offset in zip(blocks, (0, INTEGRATOR_HEIGHT)):
+        trans = db.DTrans(db.DTrans.M0 if mirrored else db.DTrans.R0, db.DVector(x, far + sign * offset))
+        column.cell.insert(db.DCellInstArray(cell.cell_index(), trans))
+    for name, (port_x, port_y) in circuit_ports().items():
+        column.label("met3", name + suffix, x + port_x, far + sign * port_y)
+    return far
 
 
 # Column core
