@@ -26,7 +26,7 @@ Rclamp vclamp_source VCLAMP 1k
 Vibias ibias_supply 0 {vdd}
 Ibias ibias_supply IBIAS 1u
 
-* Detectors: the core's four in reading order, the other twelve at mid-scale
+* Detectors: the four read pixels in reading order, the other twelve at mid-scale
 Vdetcom DETCOM 0 {vcom}
 Xdet0 DET0 DETCOM detector idet=5n
 Xdet1 DET1 DETCOM detector idet=50n

@@ -37,8 +37,7 @@ FAULT = re.compile(r"^\s*(error|fatal)\b|failed!?\s*$|simulation\(s\) aborted|ti
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$", re.M)
 
 
-# The drawn core holds pixels 0 to 3 of the column's sixteen; the others are schematic
-DRAWN_PIXELS = range(4)
+# Every pixel of the column is drawn; a schematic pixel serves only the mirror run
 COLUMN_PIXELS = range(16)
 
 
@@ -50,7 +49,7 @@ def pixel_kind(index):
     """The kind of the column's pixel at an index."""
     if index != int(index) or int(index) not in COLUMN_PIXELS:
         raise SimulationError(f"no pixel {index:g} in the column")
-    return "drawn" if int(index) in DRAWN_PIXELS else "schematic"
+    return "drawn"
 
 
 def rows(values, prefix, count):

@@ -360,8 +360,8 @@ class LogBench(model_bench.Bench):
         return model_bench.read_figures(text, prefix)
 
 
-def test_the_pixel_kind_follows_the_pixel_index():
-    assert [model_bench.pixel_kind(index) for index in range(16)] == ["drawn"] * 4 + ["schematic"] * 12
+def test_every_pixel_of_the_column_is_drawn():
+    assert [model_bench.pixel_kind(index) for index in range(16)] == ["drawn"] * 16
     for index in (16, -1, 2.5):
         with pytest.raises(model_bench.SimulationError, match="no pixel"):
             model_bench.pixel_kind(index)
@@ -370,12 +370,9 @@ def test_the_pixel_kind_follows_the_pixel_index():
 def test_the_reference_gives_its_kinds_and_lead_in_from_the_pixel_indices(tmp_path):
     currents, kinds, readings, lead_in = LogBench(tmp_path).reference()
     assert 1e9 * currents == pytest.approx(model_bench.REFERENCE_CURRENTS, rel=1e-9)
-    assert kinds == ["drawn", "schematic"] * 4
-    assert (1e9 * lead_in[0], lead_in[1]) == (pytest.approx(27.5, rel=1e-9), "schematic")
+    assert kinds == ["drawn"] * 8
+    assert (1e9 * lead_in[0], lead_in[1]) == (pytest.approx(27.5, rel=1e-9), "drawn")
     assert readings[0] == 0.678332 and readings[7] == 0.449508
-    # The same log with the first reading's pixel index changed to a schematic pixel's
-    _, kinds, _, _ = LogBench(tmp_path, "reference_pixel1 = 0", "reference_pixel1 = 5").reference()
-    assert kinds[0] == "schematic"
 
 
 @pytest.mark.parametrize("old, new", [("reference_pixel3 = 1", "reference_pixel3 = 16"),
@@ -437,7 +434,7 @@ def test_the_record_reads_the_frames_rows_from_its_deck(tmp_path):
 
     currents, kinds = record.frame_rows()
     assert (1e9 * currents).tolist() == pytest.approx([5, 50, 8, 47, 11, 44, 14, 41, 17, 38, 20, 35, 23, 32, 26, 29])
-    assert kinds == ["drawn"] * 4 + ["schematic"] * 12
+    assert kinds == ["drawn"] * 16
     deck = tmp_path / "frame.sp"
     deck.write_text(record.FRAME_DECK.read_text().replace("Xdet7 DET7 DETCOM detector idet=41n\n", ""))
     with pytest.raises(SystemExit, match="pixels 0 to 15"):

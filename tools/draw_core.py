@@ -1,4 +1,4 @@
-"""Draws the column core (column half, four pixels, integrator) on SKY130 layers into build/gds/column_core.gds."""
+"""Draws the column core (column half, sixteen pixels, integrator) on SKY130 layers into build/gds/column_core.gds."""
 
 import sys
 from pathlib import Path
@@ -13,6 +13,8 @@ LAYERS = {
 }
 TEXT = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 PIN = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+LAYERS.update({"via4": (71, 44), "met5": (72, 20)})
+TEXT["met5"], PIN["met5"] = (72, 5), (72, 16)
 
 # Source and drain length, as the schematics' junction areas assume
 SD = 0.29
@@ -237,165 +239,299 @@ PIXEL_BUS = {"COL": 22.5, "DUMP": 23.5, "COMS": 24.5, "COMG": 25.5, "VNW": 26.5,
 PIXEL_BUS_WIDTH = {"VSS": 1.0}
 
 PIXEL_WIDTH, PIXEL_HEIGHT = 92.0, 30.0
-UNIT_PITCH = 6.0
 # The pixel's amplifier well; the middle MPiL copy of the column half sits at the same x
 WELL_X, WELL_Y = 32.32, 15.2
 # The buses run in a channel right of the mirror row, so that no mirror unit lies under one
 BUS = {"VBP": 81.2, "VBN": 82.2, "DUMP": 83.2, "COL": 84.2, "COMG": 85.2, "COMS": 86.2, "VNW": 87.2,
        "VCASC": 88.2, "VDD": 89.4, "VSS": 90.8}
 BUS_WIDTH = {"VDD": 1.0, "VSS": 1.0}
-# Rows of the pixel's horizontal lines on met2
-# The cascode gates' li line, which meets the VCASC bus
-VCASC_Y = 14.935
-TRACK = {"OUTMID": 7.9, "SUM": 15.6, "GATE": 16.2, "VNW": 20.0, "COMS": 24.85, "DET": 25.6, "COMG": 26.3,
-         "ROW": 27.0, "ROW_B": 27.7, "COL": 28.4, "DUMP": 29.1}
+
+PIXEL_SCHEMATIC = Path(__file__).resolve().parent.parent / "circuits" / "pixel.spice"
+
+
+def schematic_sizes(path):
+    """{instance: {w, l, m}} of every subcircuit instance of a netlist that gives them as plain numbers."""
+    sizes = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0][0] in "Xx":
+            pairs = (word.split("=", 1) for word in words[1:] if "=" in word)
+            sizes[words[0]] = {key: float(value) for key, value in pairs if key in ("w", "l", "m")}
+    return sizes
+
+
+def pixel_sizes():
+    """Mirror unit, cascode and both MIMs as the pixel's schematic sizes them."""
+    sizes = schematic_sizes(PIXEL_SCHEMATIC)
+    unit, cascode = sizes["XMin"], sizes["XMcin"]
+    if any(sizes[f"XMout{k}"] != unit for k in range(10)) or sizes["XMcout"] != dict(cascode, m=10):
+        raise SystemExit(f"{PIXEL_SCHEMATIC}: the drawing needs ten output units sized as XMin and XMcout as ten "
+                         "copies of XMcin")
+    for name in ("XCm", "XCc"):
+        if sizes[name]["w"] != sizes[name]["l"]:
+            raise SystemExit(f"{PIXEL_SCHEMATIC}: the drawing needs {name} square")
+    return unit, cascode, sizes["XCm"]["w"], sizes["XCc"]["w"]
+
+
+UNIT, CASCODE, MIRIN_MIM, MILLER_MIM = pixel_sizes()
+
+# Wells keep half the n-well spacing from every cell edge, so that neighbours in any direction stay legal
+WELL_MARGIN = 0.635
+PIXEL_WELL_X = snap(PIXEL_PITCH - WELL_MARGIN - WELL_WIDTH)
+PIXEL_WELL_Y = snap(PIXEL_PITCH - WELL_MARGIN - WELL_HEIGHT)
+# Row lines on met2, from the left edge to the right edge
+ROW_LINE = {"ROW": 0.95, "ROW_B": 1.55}
+# Unit rows from the bottom (d dummy, o output, i input); each pair of units shares its source
+# Thirteen units fit no single row of the cell, so the mirror is three rows of six with a dummy at both ends of
+# each. The spare place is a dummy beside the input, which leaves the outputs' centroid 0.4 units from it.
+MIRROR_ROWS = ["dooood", "doiodd", "dooood"]
+MIRROR_X, MIRROR_TAP_Y = 0.7, 2.0
+# The MIRIN MIM's corner, and the cascode stack's left edge
+MIRIN_MIM_X, MIRIN_MIM_Y = 0.35, 2.3
+CASCODE_X = 21.8
+STEER_Y, SUM_Y = 2.6, 3.7
+# DET's drop to the bump pad, left of MPi, and the pad's corner
+DET_X, DET_Y = snap(PIXEL_WELL_X + 0.93), snap(PIXEL_WELL_Y + 1.725)
+PAD_SIZE = 10.0
+PAD_X, PAD_Y = DET_X - 0.9, DET_Y - 1.7
+# Ports of the pixel cell: layer and place, which the core labels with the pixel's index
+PIXEL_PORTS = {"DET": ("met5", PAD_X + PAD_SIZE / 2, PAD_Y + PAD_SIZE / 2), "ROW": ("met2", 0.3, ROW_LINE["ROW"]),
+               "ROW_B": ("met2", 0.3, ROW_LINE["ROW_B"])}
+
+
+def pad_via(block, x, y):
+    block.box("via4", x - 0.4, y - 0.4, x + 0.4, y + 0.4)
+    block.box("met4", x - 0.59, y - 0.59, x + 0.59, y + 0.59)
+
+
+def mirror_rows(pixel):
+    """The unit rows with their taps and MIRIN gate lines; returns the rows' nets and places."""
+    w, l = UNIT["w"], UNIT["l"]
+    pair = 2 * l + 3 * SD
+    right = MIRROR_X + 3 * pair + 2 * 0.27
+    taps = [snap(MIRROR_TAP_Y + k * (w + 1.56)) for k in range(len(MIRROR_ROWS) + 1)]
+    for y in taps:
+        tap(pixel, 0.41, y, right + 0.3, y + 0.41, metal=False)
+        pixel.box("li", 0.04, y + 0.04, 0.45, y + 0.37)
+
+    rows = []
+    for tap_y, kinds in zip(taps, MIRROR_ROWS):
+        y = snap(tap_y + 0.76)
+        units = [mos(pixel, MIRROR_X + (k // 2) * (pair + 0.27) + (k % 2) * (l + SD), y, w, l)
+                 for k in range(len(kinds))]
+        pixel.box("nsdm", MIRROR_X - 0.125, y - 0.125, right + 0.125, y + w + 0.125)
+
+        # Outer sides of each pair are drains, or VSS at a dummy; the shared side is VSS
+        drains = {"o": [], "i": []}
+        for k in range(0, len(kinds), 2):
+            first, second = units[k], units[k + 1]
+            sides = [(first.source[0], kinds[k]), (first.drain[0], "d"), (second.drain[0], kinds[k + 1])]
+            for strip, kind in sides:
+                if kind == "d":
+                    pixel.box("li", strip.left + 0.03, tap_y + 0.2, strip.right - 0.03, y + 0.3)
+                else:
+                    drains[kind].append((strip.left + strip.right) / 2)
+            if kinds[k] == "d":
+                strip = first.source[0]
+                pixel.box("li", strip.left + 0.03, y + w - 0.5, first.gate.left + 0.1, first.gate.top)
+            if kinds[k + 1] == "d":
+                strip = second.drain[0]
+                pixel.box("li", second.gate.right - 0.1, y + w - 0.5, strip.right - 0.03, second.gate.top)
+
+        # MIRIN on li across the active units' gates
+        active = [k for k, kind in enumerate(kinds) if kind != "d"]
+        if active != list(range(active[0], active[-1] + 1)) or 1 not in active:
+            raise SystemExit(f"mirror row {kinds}: active units must lie together and include the second")
+        gate = units[active[0]].gate
+        pixel.box("li", gate.left, gate.bottom, units[active[-1]].gate.right, gate.top)
+        rows.append({"y": y, "gate_y": (gate.bottom + gate.top) / 2, "drains": drains})
+    column = MIRROR_X + l + 2 * SD + l / 2
+    return rows, column, right
 
 
 def draw_pixel(layout):
     pixel = Block(layout, "pixel")
-    ring(pixel, 0, 0, PIXEL_WIDTH, PIXEL_HEIGHT)
+    ring(pixel, 0, 0, PIXEL_PITCH, PIXEL_PITCH)
 
-    # Mirror row: dummy, five outputs, the input, five outputs, dummy
-    mirror_y, cascode_y = 1.0, 8.6
-    units = [mos(pixel, 1.0 + UNIT_PITCH * k, mirror_y, 6, 5) for k in range(13)]
-    # One implant over the row, since the units sit closer than the implant spacing
-    pixel.box("nsdm", units[0].diff.left - 0.125, mirror_y - 0.125, units[12].diff.right + 0.125, mirror_y + 6.125)
-    for k, unit in enumerate(units):
-        strip = unit.source[0]
-        pixel.box("met1", strip.left, 0.06, strip.right, strip.top)
-        if k in (0, 12):
-            strip = unit.drain[0]
-            pixel.box("met1", strip.left, 0.06, strip.right, strip.top)
-    pixel.box("li", 0.04, units[0].gate.bottom, units[0].gate.right, units[0].gate.top)
-    pixel.box("li", units[12].gate.left, units[12].gate.bottom, PIXEL_WIDTH - 0.04, units[12].gate.top)
-    mirror_gate = pixel.box("li", units[1].gate.left, units[1].gate.bottom, units[11].gate.right, units[11].gate.top)
+    # Vertical buses, and the ring to the VSS bus at the bottom edge
+    for name, x in PIXEL_BUS.items():
+        half = PIXEL_BUS_WIDTH.get(name, 0.5) / 2
+        pixel.box("met3", x - half, 0, x + half, PIXEL_PITCH)
+    via(pixel, 1, PIXEL_BUS["VSS"], 0.205)
+    via(pixel, 2, PIXEL_BUS["VSS"], 0.3)
 
-    # Cascodes above each active unit; the input's cascode closes the diode through MP1
-    cascodes = {}
-    for k in range(1, 12):
-        unit = units[k]
-        cascode = mos(pixel, unit.diff.right - SD, cascode_y, 6, 1, lvt=True)
-        cascodes[k] = cascode
-        pixel.box("met1", unit.drain[0].left, unit.drain[0].bottom, unit.drain[0].right, cascode.source[0].top)
-        if k != 6:
-            via(pixel, 1, (unit.drain[0].left + unit.drain[0].right) / 2, TRACK["OUTMID"])
-            strip = cascode.drain[0]
-            pixel.box("met1", strip.left, strip.bottom, strip.right, TRACK["SUM"] + 0.15)
-            via(pixel, 1, (strip.left + strip.right) / 2, TRACK["SUM"])
-    pixel.box("met2", units[1].drain[0].left - 0.05, TRACK["OUTMID"] - 0.15, units[11].drain[0].right + 0.05,
-              TRACK["OUTMID"] + 0.15)
-    pixel.box("met2", cascodes[1].drain[0].left - 0.05, TRACK["SUM"] - 0.15, cascodes[11].drain[0].right + 0.05,
-              TRACK["SUM"] + 0.15)
-    vcasc = cascodes[1].gate
-    pixel.box("li", vcasc.left, vcasc.bottom, BUS["VCASC"] + 0.2, vcasc.top)
-    stack(pixel, BUS["VCASC"], (vcasc.bottom + vcasc.top) / 2, 0, 2)
+    # Row lines from edge to edge
+    for y in ROW_LINE.values():
+        pixel.box("met2", 0, y - 0.15, PIXEL_PITCH, y + 0.15)
 
-    # Input diode: Mcin's drain runs down to the mirror gates and up to MP1
-    input_drain = cascodes[6].drain[0]
-    centre = (input_drain.left + input_drain.right) / 2
-    gate_y = (mirror_gate.bottom + mirror_gate.top) / 2
-    via(pixel, 0, centre, gate_y)
-    pixel.box("met1", input_drain.left, gate_y, input_drain.right, input_drain.top)
+    # Mirror units, and their OUTMID lines out to the cascode stack
+    rows, column, right = mirror_rows(pixel)
+    if right + 0.7 > CASCODE_X - 0.5:
+        raise SystemExit(f"mirror rows reach x = {right:.2f} um, into the cascode stack")
+    outmid_x = CASCODE_X - 0.35
+    for row in rows:
+        line = row["y"] + 0.6
+        for x in row["drains"]["o"]:
+            via(pixel, 1, x, line)
+        via(pixel, 1, outmid_x, line)
+        pixel.box("met2", min(row["drains"]["o"]) - 0.16, line - 0.15, outmid_x + 0.16, line + 0.15)
 
-    # Amplifier half and MP1 in the shared well, gates and drains facing the mirror; MP1's drain is above
-    # the input cascode's
-    amplifier_y = WELL_Y + 1.8
-    mpi, mp1 = amplifier_well(pixel, WELL_X, WELL_Y)
-    pixel.box("met1", input_drain.left, input_drain.top, input_drain.right, mp1.drain[0].top)
-    mnl = mos(pixel, 29.0, amplifier_y, 2, 2)
+    # Cascode stack: five outputs, the input cascode level with the input unit's INMID line, five outputs
+    w, l = CASCODE["w"], CASCODE["l"]
+    inmid_y = rows[1]["y"] + UNIT["w"] - 0.57
+    input_y = snap(inmid_y - 0.145)
+    lower_y = snap(input_y - 0.27 - (5 * l + 6 * SD))
+    upper_y = snap(input_y + l + 2 * SD + 0.27)
+    lower, upper = (mos(pixel, CASCODE_X, y, w, l, fingers=5, lvt=True, rotate=True, source_bar=True,
+                        drain_bar=True) for y in (lower_y, upper_y))
+    cascode = mos(pixel, CASCODE_X, input_y, w, l, lvt=True, rotate=True)
+    pixel.box("nsdm", CASCODE_X - 0.125, lower_y - 0.125, CASCODE_X + w + 0.125, upper.diff.top + 0.125)
+    pixel.box("met1", CASCODE_X - 0.51, rows[0]["y"] + 0.44, CASCODE_X - 0.19, upper.source_bar.top)
+    pixel.box("met1", upper.drain_bar.left, SUM_Y - 0.15, upper.drain_bar.right, upper.drain_bar.top)
+
+    # INMID from the input unit to its cascode
+    strip = cascode.source[0]
+    cascode_x = CASCODE_X + 0.4
+    via(pixel, 1, cascode_x, (strip.bottom + strip.top) / 2)
+    input_x = rows[1]["drains"]["i"][0]
+    via(pixel, 1, input_x, inmid_y)
+    pixel.box("met2", input_x - 0.16, inmid_y - 0.15, cascode_x + 0.16, inmid_y + 0.15)
+
+    # VCASC: the cascode gates' li line, down past the stack to the bus
+    vcasc_y = lower_y - 0.5
+    if vcasc_y < SUM_Y + 0.8:
+        raise SystemExit("the cascode stack leaves no room for VCASC above the SUM line")
+    gate = lower.gate
+    gate_x = (gate.left + gate.right) / 2
+    pixel.box("li", gate.left, vcasc_y - 0.2, gate.right, upper.gate.top)
+    stack(pixel, gate_x, vcasc_y, 0, 1)
+    pixel.box("met2", gate_x - 0.16, vcasc_y - 0.15, PIXEL_BUS["VCASC"] + 0.185, vcasc_y + 0.15)
+    via(pixel, 2, PIXEL_BUS["VCASC"], vcasc_y)
+
+    # Steering pair under COL and DUMP: gates down to the row lines, sources up to SUM
+    sources = []
+    for bus, line in (("COL", "ROW"), ("DUMP", "ROW_B")):
+        x = PIXEL_BUS[bus] - (0.15 + SD + 0.145)
+        switch = mos(pixel, x, STEER_Y, 0.5, 0.15, flip=True)
+        stack(pixel, PIXEL_BUS[bus], STEER_Y + 0.25, 1, 2)
+        strip = switch.source[0]
+        pixel.box("met1", strip.left, strip.bottom, strip.right, SUM_Y + 0.15)
+        sources.append((strip.left + strip.right) / 2)
+        via(pixel, 1, sources[-1], SUM_Y)
+        gate = switch.gate
+        centre, gate_y = (gate.left + gate.right) / 2, (gate.bottom + gate.top) / 2
+        via(pixel, 0, centre, gate_y)
+        pixel.box("met1", centre - 0.15, ROW_LINE[line] - 0.15, centre + 0.15, gate_y + 0.145)
+        via(pixel, 1, centre, ROW_LINE[line])
+    # One implant over the pair, since its devices sit closer than the implant spacing
+    pixel.box("nsdm", PIXEL_BUS["COL"] - 0.71, STEER_Y - 0.125, PIXEL_BUS["DUMP"] + 0.27, STEER_Y + 0.625)
+    bar = upper.drain_bar
+    via(pixel, 1, (bar.left + bar.right) / 2, SUM_Y)
+    pixel.box("met2", sources[0] - 0.16, SUM_Y - 0.15, bar.right + 0.01, SUM_Y + 0.15)
+
+    # Amplifier well at the top right
+    well_x, well_y = PIXEL_WELL_X, PIXEL_WELL_Y
+    mpi, mp1 = amplifier_well(pixel, well_x, well_y)
 
     # GATE: MPi drains, MP1 gate, MNl drain
     drain_y = (mpi.drain_bar.bottom + mpi.drain_bar.top) / 2
-    pixel.box("li", 41.62, mp1.gate.bottom, mp1.gate.right, mp1.gate.top)
-    pixel.box("li", 41.62, drain_y - 0.2, 41.95, mp1.gate.top)
-    via(pixel, 0, 41.785, drain_y)
-    pixel.box("met1", mpi.drain_bar.right - 0.1, mpi.drain_bar.bottom, 41.93, mpi.drain_bar.top)
-    via(pixel, 1, (mpi.drain[0].left + mpi.drain[0].right) / 2, TRACK["GATE"])
+    pixel.box("li", well_x + 9.3, mp1.gate.bottom, mp1.gate.right, mp1.gate.top)
+    pixel.box("li", well_x + 9.3, drain_y - 0.2, well_x + 9.63, mp1.gate.top)
+    via(pixel, 0, well_x + 9.465, drain_y)
+    pixel.box("met1", mpi.drain_bar.right - 0.1, mpi.drain_bar.bottom, well_x + 9.61, mpi.drain_bar.top)
+    mnl = mos(pixel, well_x + 9.465 - (2 + SD + 0.145), well_y - 2.625, 2, 2)
     strip = mnl.drain[0]
-    pixel.box("met1", strip.left, TRACK["GATE"] - 0.15, strip.right, strip.top)
-    via(pixel, 1, (strip.left + strip.right) / 2, TRACK["GATE"])
-    pixel.wire("met2", (strip.left + strip.right) / 2, TRACK["GATE"], (mpi.drain[0].left + mpi.drain[0].right) / 2,
-               TRACK["GATE"], 0.3)
+    pixel.box("met1", strip.left, strip.bottom, strip.right, mpi.drain_bar.top)
 
-    # MNl source to the ring
+    # MNl gate to COMG, source to VSS
+    gate = mnl.gate
+    stack(pixel, PIXEL_BUS["COMG"], (gate.bottom + gate.top) / 2, 0, 2)
     strip = mnl.source[0]
-    pixel.box("met1", strip.left, TRACK["GATE"] - 0.15, strip.right, strip.top)
-    via(pixel, 1, (strip.left + strip.right) / 2, TRACK["GATE"])
-    via(pixel, 1, 0.205, TRACK["GATE"])
-    pixel.wire("met2", 0.205, TRACK["GATE"], (strip.left + strip.right) / 2, TRACK["GATE"], 0.3)
+    vss_y = mnl.diff.bottom + 0.35
+    via(pixel, 1, (strip.left + strip.right) / 2, vss_y)
+    pixel.box("met2", strip.left - 0.045, vss_y - 0.15, PIXEL_BUS["VSS"] + 0.185, vss_y + 0.15)
+    via(pixel, 2, PIXEL_BUS["VSS"], vss_y)
 
-    # DET: MPi gate and MP1 source, out to the left edge
-    gate_y = (mpi.gate.bottom + mpi.gate.top) / 2
-    pixel.box("li", 33.085, mpi.gate.bottom, mpi.gate.left, mpi.gate.top)
-    via(pixel, 0, 33.25, gate_y)
-    pixel.box("met1", 33.1, gate_y - 0.15, 33.4, TRACK["DET"] + 0.15)
-    via(pixel, 1, 33.25, TRACK["DET"])
-    strip = mp1.source[0]
-    pixel.box("met1", strip.left, strip.bottom, strip.right, TRACK["DET"] + 0.15)
-    via(pixel, 1, (strip.left + strip.right) / 2, TRACK["DET"])
-    pixel.wire("met2", 0.2, TRACK["DET"], (strip.left + strip.right) / 2, TRACK["DET"], 0.3)
-
-    # VSS shield between DET and the row lines, up to where COMG's line takes its track
-    # A row edge coupled onto DET is drawn through MP1 and mirrored tenfold onto the integrator. Unshielded,
-    # the 1.2 fF between DET and ROW moved a 50 nA reading by 1.5% of full scale.
-    via(pixel, 1, 0.205, TRACK["COMG"])
-    pixel.wire("met2", 0.205, TRACK["COMG"], 31.3, TRACK["COMG"], 0.3)
-
-    # Compensation capacitor: DET on the met3 plate, GATE on the top plate
-    # It sits left of MNl, where nothing runs under the plate, so DET gains no coupling to another line. The
-    # top plate reaches GATE's line on met4 past MNl.
-    cap_x, cap_y, cap_size = 22.0, 19.3, 5.0
-    pixel.box("met3", cap_x - 0.2, cap_y - 0.2, cap_x + cap_size + 0.2, cap_y + cap_size + 0.2)
-    mim(pixel, cap_x, cap_y, cap_size, cap_size)
-    centre = cap_x + cap_size / 2
-    pixel.box("met3", centre - 0.25, cap_y + cap_size, centre + 0.25, TRACK["DET"] + 0.25)
-    via(pixel, 2, centre, TRACK["DET"])
-    drop = 33.6
-    pixel.wire("met4", cap_x + cap_size - 0.35, cap_y + 0.5, drop, cap_y + 0.5, 0.5)
-    pixel.wire("met4", drop, TRACK["GATE"], drop, cap_y + 0.5, 0.5)
-    stack(pixel, drop, TRACK["GATE"], 2, 3)
-
-    # COMS and COMG to their buses
+    # COMS from MPi's sources, VNW from the well's ring
     bar = mpi.source_bar
-    via(pixel, 1, bar.right - 0.115, TRACK["COMS"])
-    pixel.wire("met2", bar.right - 0.115, TRACK["COMS"], BUS["COMS"], TRACK["COMS"], 0.3)
-    via(pixel, 2, BUS["COMS"], TRACK["COMS"])
-    gate_y = (mnl.gate.bottom + mnl.gate.top) / 2
-    pixel.box("li", mnl.gate.left, mnl.gate.bottom, 32.05, mnl.gate.top)
-    via(pixel, 0, 31.88, gate_y)
-    pixel.box("met1", 31.73, gate_y - 0.15, 32.03, TRACK["COMG"] + 0.15)
-    via(pixel, 1, 31.88, TRACK["COMG"])
-    pixel.wire("met2", 31.88, TRACK["COMG"], BUS["COMG"], TRACK["COMG"], 0.3)
-    via(pixel, 2, BUS["COMG"], TRACK["COMG"])
+    coms_y = well_y + 9.65
+    via(pixel, 1, bar.right - 0.115, coms_y)
+    pixel.box("met2", PIXEL_BUS["COMS"] - 0.185, coms_y - 0.15, bar.right + 0.045, coms_y + 0.15)
+    via(pixel, 2, PIXEL_BUS["COMS"], coms_y)
+    tie_x, tie_y = well_x + 12.085, well_y + 4.8
+    stack(pixel, tie_x, tie_y, 0, 1)
+    pixel.box("met2", PIXEL_BUS["VNW"] - 0.185, tie_y - 0.15, tie_x + 0.16, tie_y + 0.15)
+    via(pixel, 2, PIXEL_BUS["VNW"], tie_y)
 
-    # Well tie to VNW
-    via(pixel, 0, 44.405, TRACK["VNW"])
-    via(pixel, 1, 44.405, TRACK["VNW"])
-    pixel.wire("met2", 44.405, TRACK["VNW"], BUS["VNW"], TRACK["VNW"], 0.3)
-    via(pixel, 2, BUS["VNW"], TRACK["VNW"])
+    # DET: MPi gate up the well's left side to MP1's source, and down to the pad
+    det_x, det_line, pad_y = DET_X, well_y + 8.9, DET_Y
+    gate_y = (mpi.gate.bottom + mpi.gate.top) / 2
+    pixel.box("li", well_x + 0.765, mpi.gate.bottom, mpi.gate.left, mpi.gate.top)
+    via(pixel, 0, det_x, gate_y)
+    pixel.box("met1", det_x - 0.15, gate_y - 0.15, det_x + 0.15, det_line + 0.15)
+    strip = mp1.source[0]
+    source_x = (strip.left + strip.right) / 2
+    pixel.box("met1", strip.left, strip.bottom, strip.right, det_line + 0.15)
+    via(pixel, 1, det_x, det_line)
+    via(pixel, 1, source_x, det_line)
+    pixel.box("met2", det_x - 0.16, det_line - 0.15, source_x + 0.16, det_line + 0.15)
 
-    # Steering pair: sources on SUM, gates to the row lines, drains to COL and DUMP
-    for x, row, line in ((48.0, "ROW", "COL"), (51.0, "ROW_B", "DUMP")):
-        switch = mos(pixel, x, amplifier_y, 0.5, 0.15)
-        strip = switch.source[0]
-        pixel.box("met1", strip.left, TRACK["SUM"] - 0.15, strip.right, strip.top)
-        via(pixel, 1, (strip.left + strip.right) / 2, TRACK["SUM"])
-        strip = switch.drain[0]
-        centre = (strip.left + strip.right) / 2
-        pixel.box("met1", strip.left, strip.bottom, strip.right, TRACK[line] + 0.15)
-        via(pixel, 1, centre, TRACK[line])
-        pixel.wire("met2", centre, TRACK[line], BUS[line], TRACK[line], 0.3)
-        via(pixel, 2, BUS[line], TRACK[line])
-        gate_y = (switch.gate.bottom + switch.gate.top) / 2
-        pixel.box("li", x - 0.715, switch.gate.bottom, switch.gate.right, switch.gate.top)
-        via(pixel, 0, x - 0.55, gate_y)
-        pixel.box("met1", x - 0.7, gate_y - 0.15, x - 0.4, TRACK[row] + 0.15)
-        via(pixel, 1, x - 0.55, TRACK[row])
-        pixel.wire("met2", 0.2, TRACK[row], x - 0.55, TRACK[row], 0.3)
+    # Bump pad on met5 over the amplifier
+    stack(pixel, det_x, pad_y, 1, 3)
+    pad_via(pixel, det_x, pad_y)
+    pixel.box("met5", PAD_X, PAD_Y, PAD_X + PAD_SIZE, PAD_Y + PAD_SIZE)
 
-    # Ring to the VSS bus on the top edge; the block below joins the bottom edge
-    stack(pixel, BUS["VSS"] + 0.2, PIXEL_HEIGHT - 0.205, 1, 2)
+    # MIRIN MIM over the mirror: VSS on its met3 plate, which reaches the ring at the bottom edge
+    size, corner_x, corner_y = MIRIN_MIM, MIRIN_MIM_X, MIRIN_MIM_Y
+    pixel.box("met3", corner_x - 0.14, corner_y - 0.14, corner_x + size + 0.14, corner_y + size + 0.14)
+    mim(pixel, corner_x, corner_y, size, size)
+    pixel.box("met3", 0.75, 0.05, 1.25, corner_y)
+    via(pixel, 1, 1.0, 0.205)
+    via(pixel, 2, 1.0, 0.3)
+
+    # Miller MIM beside it, each MIM 1.34 um from the other's plate: DET on the plate, GATE on the top plate
+    miller = MILLER_MIM
+    miller_x, miller_y = corner_x + size + 1.5, corner_y + size - miller
+    gate_drop = PIXEL_BUS["COL"] - 1.2
+    if miller_x + miller + 1.34 > PIXEL_BUS["COL"] - 0.25 or not miller_x < det_x < miller_x + miller:
+        raise SystemExit(f"a {size:g} um MIRIN MIM leaves no room for the Miller MIM left of the buses")
+    pixel.box("met3", miller_x - 0.14, miller_y - 0.14, miller_x + miller + 0.14, miller_y + miller + 0.14)
+    mim(pixel, miller_x, miller_y, miller, miller)
+    pixel.box("met3", det_x - 0.25, miller_y + miller, det_x + 0.25, pad_y + 0.25)
+    top = miller_y + miller
+    pixel.box("met4", miller_x + miller - 0.6, top - 0.6, gate_drop + 0.25, top - 0.1)
+    pixel.box("met4", gate_drop - 0.25, top - 0.6, gate_drop + 0.25, drain_y + 0.25)
+    stack(pixel, gate_drop, drain_y, 1, 3)
+
+    # MIRIN: the units' gate lines, the MIM's top plate, the input cascode's drain and MP1's drain
+    mirin_y = snap(corner_y + size + 0.14 + 1.2 + 0.3)
+    for row in rows:
+        via(pixel, 0, column, row["gate_y"])
+    pixel.box("met1", column - 0.15, rows[0]["gate_y"] - 0.15, column + 0.15, mirin_y + 0.15)
+    pixel.box("met4", column - 0.25, corner_y + size - 0.5, column + 0.25, mirin_y + 0.25)
+    stack(pixel, column, mirin_y, 1, 3)
+    strip = mp1.drain[0]
+    riser_x = (strip.left + strip.right) / 2
+    drain = cascode.drain[0]
+    cascode_y = (drain.bottom + drain.top) / 2
+    pixel.box("met1", strip.left, cascode_y - 0.15, strip.right, strip.top)
+    via(pixel, 1, riser_x, mirin_y)
+    via(pixel, 1, riser_x, cascode_y)
+    via(pixel, 1, CASCODE_X + w - 0.4, cascode_y)
+    pixel.box("met2", column - 0.16, mirin_y - 0.15, riser_x + 0.16, mirin_y + 0.15)
+    pixel.box("met2", CASCODE_X + w - 0.56, cascode_y - 0.15, riser_x + 0.16, cascode_y + 0.15)
     return pixel
+
+
+def check_pitch(layout, block):
+    """Stops when a cell's drawing leaves the pitch; the ring's implants alone may reach over its edge."""
+    extent = db.DBox()
+    for name, (number, datatype) in LAYERS.items():
+        if name not in ("nsdm", "psdm"):
+            extent += block.cell.dbbox_per_layer(layout.layer(number, datatype))
+    if extent.left < 0 or extent.bottom < 0 or extent.right > PIXEL_PITCH or extent.top > PIXEL_PITCH:
+        raise SystemExit(f"the {block.cell.name} cell spans {extent.width():.3f} by {extent.height():.3f} um "
+                         f"from ({extent.left:.3f}, {extent.bottom:.3f}), beyond the {PIXEL_PITCH:g} um pitch")
 
 
 # Column half
@@ -746,38 +882,61 @@ def draw_integrator(layout):
 
 # Column core
 
-def draw_core(layout):
-    core = Block(layout, "column_core")
-    integrator = draw_integrator(layout)
-    pixel = draw_pixel(layout)
-    half = draw_column_half(layout)
+COLUMN_PIXELS = 16
+# Met4 rows on which today's column circuits hand their buses over to the pixels' channel, above the column
+# half's highest taps
+JOG_Y = {"COL": 26.6, "DUMP": 27.3, "COMS": 28.0, "COMG": 28.7, "VNW": 29.4}
 
-    # Integrator at the bottom, then two pixels, the column half and two more pixels
-    pixel_y = [INTEGRATOR_HEIGHT, INTEGRATOR_HEIGHT + PIXEL_HEIGHT]
-    half_y = pixel_y[1] + PIXEL_HEIGHT
-    pixel_y += [half_y + HALF_HEIGHT, half_y + HALF_HEIGHT + PIXEL_HEIGHT]
-    top = pixel_y[3] + PIXEL_HEIGHT
+
+def place_column_circuits(layout, core):
+    """Integrator and column half at the bottom, buses delivered at PIXEL_BUS; returns their height."""
+    integrator = draw_integrator(layout)
+    half = draw_column_half(layout)
+    half_y = INTEGRATOR_HEIGHT
+    top = half_y + HALF_HEIGHT
     core.place(integrator, 0, 0)
     core.place(half, 0, half_y)
-    for y in pixel_y:
-        core.place(pixel, 0, y)
 
-    # Buses on met3, from their lowest tap to the top edge, where their ports are
+    # Buses on met3 from their lowest tap; those that the pixels share jog over to the pixels' channel on met4
     lowest = {"VSS": 3.0, "VDD": 37.0, "VBN": LINE_Y["VBN"], "DUMP": LINE_Y["DUMP"], "COL": LINE_Y["COL"],
-              "VBP": half_y + VBP_Y, "VCASC": pixel_y[0] + VCASC_Y, "VNW": pixel_y[0] + TRACK["VNW"],
-              "COMS": pixel_y[0] + TRACK["COMS"], "COMG": pixel_y[0] + TRACK["COMG"]}
-    for name, x in BUS.items():
+              "VBP": half_y + VBP_Y, "VNW": half_y + 2.9, "COMG": half_y + HALF_WELL_Y + 1.0,
+              "COMS": half_y + HALF_WELL_Y + 9.65}
+    for name, bottom in lowest.items():
         width = BUS_WIDTH.get(name, 0.5)
-        core.box("met3", x - width / 2, lowest[name] - 0.25, x + width / 2, top)
-        core.label("met3", name, x, top - 0.3)
+        end = half_y + JOG_Y[name] + 0.25 if name in JOG_Y else top
+        core.box("met3", BUS[name] - width / 2, bottom - 0.25, BUS[name] + width / 2, end)
+    for name, y in JOG_Y.items():
+        y += half_y
+        core.box("met4", PIXEL_BUS[name] - 0.25, y - 0.15, BUS[name] + 0.25, y + 0.15)
+        core.box("met3", PIXEL_BUS[name] - 0.25, y - 0.25, PIXEL_BUS[name] + 0.25, top)
+        for x in (PIXEL_BUS[name], BUS[name]):
+            via(core, 3, x, y)
 
-    # Row and detector ports on the left edge
-    for k, y in enumerate(pixel_y):
-        for name in ("DET", "ROW", "ROW_B"):
-            core.label("met2", f"{name}{k}", 0.3, y + TRACK[name])
+    # Ports of the column circuits alone
+    for name in ("VBP", "VBN", "VDD"):
+        core.label("met3", name, BUS[name], top - 0.3)
     core.label("met2", "VCOM", 0.3, half_y + VCOM_Y)
     for name in INTEGRATOR_PORTS:
         core.label("met2", name, 0.3, LINE_Y[name])
+    return top
+
+
+def draw_core(layout):
+    core = Block(layout, "column_core")
+    pixel = draw_pixel(layout)
+    check_pitch(layout, pixel)
+
+    # Sixteen pixels abutted on the pitch above the column circuits, and their ports
+    base = place_column_circuits(layout, core)
+    for k in range(COLUMN_PIXELS):
+        y = base + k * PIXEL_PITCH
+        core.place(pixel, 0, y)
+        for name in ("DET", "ROW", "ROW_B"):
+            layer, x, offset = PIXEL_PORTS[name]
+            core.label(layer, f"{name}{k}", x, y + offset)
+    top = base + COLUMN_PIXELS * PIXEL_PITCH
+    for name, x in PIXEL_BUS.items():
+        core.label("met3", name, x, top - 0.5)
     return core
 
 

@@ -4,7 +4,7 @@ Model block run: a schematic and a drawn pixel read through the drawn core's int
 .include "@NETLIST@"
 .include "@BENCHES@/fixtures.spice"
 .param idet=50n vrst=1.4 vclamp=0.72
-* Reset state until t0, a lead-in row of the drawn pixel 0, then rows of the schematic pixel 4 and of pixel 0
+* Reset state until t0, a lead-in row of the drawn pixel 0, then rows of the schematic pixel 16 and of pixel 0
 .param t0=1u row=2.5u
 
 * Supplies and pins
@@ -25,7 +25,7 @@ Ibias ibias_supply ibias 1u
 * 75 ns, DISCH high for 25 ns and SAMPLE high for 400 ns from the end of integration
 Vrow0 row0_level 0 pwl(0 0 {t0} 0 {t0+1n} {vdd} {t0+2075n} {vdd} {t0+2076n} 0
 + {t0+2*row} 0 {t0+2*row+1n} {vdd} {t0+2*row+2075n} {vdd} {t0+2*row+2076n} 0)
-Vrow4 row4_level 0 pwl(0 0 {t0+row} 0 {t0+row+1n} {vdd} {t0+row+2075n} {vdd} {t0+row+2076n} 0)
+Vrow16 row16_level 0 pwl(0 0 {t0+row} 0 {t0+row+1n} {vdd} {t0+row+2075n} {vdd} {t0+row+2076n} 0)
 Viso iso_level 0 pulse(0 {vdd} {t0} 1n 1n 2074n {row})
 Vreset reset_level 0 pulse(0 {vdd} {t0+50n} 1n 1n 2449n {row})
 * CLAMP is asserted from 25 to 75 ns of each row, and through the reset state by a second source in series
@@ -40,8 +40,8 @@ Vidle idle_level 0 0
 Vcap4p cap4p_level 0 0
 Xrow0 row0_level row0 vddd 0 drive
 Xrow_b0 row0_level row_b0 vddd 0 drive_b
-Xrow4 row4_level row4 vddd 0 drive
-Xrow_b4 row4_level row_b4 vddd 0 drive_b
+Xrow16 row16_level row16 vddd 0 drive
+Xrow_b16 row16_level row_b16 vddd 0 drive_b
 Xidle idle_level row_idle vddd 0 drive
 Xidle_b idle_level row_b_idle vddd 0 drive_b
 Xiso iso_level iso vddd 0 drive
@@ -51,63 +51,49 @@ Xdisch disch_level disch vddd 0 drive
 Xsample sample_level sample vddd 0 drive
 Xcap4p cap4p_level cap4p vddd 0 drive
 
-* Column: the drawn core, the schematic pixel under test and eleven more on the dump
-* The ammeter in the COL line of pixel 4 reads the charge that it takes from the integrator. Every detector
+* Column: the drawn core and the schematic pixel under test, a seventeenth on the column's lines
+* The ammeter in the COL line of pixel 16 reads the charge that it takes from the integrator. Every detector
 * carries the run's current, so each row follows a row of the same current.
 Xdet0 det0 detcom detector idet={idet}
 Xdet1 det1 detcom detector idet={idet}
 Xdet2 det2 detcom detector idet={idet}
 Xdet3 det3 detcom detector idet={idet}
-Xcore det0 det1 det2 det3 row0 row_idle row_idle row_idle row_b0 row_b_idle row_b_idle row_b_idle
-+ col dump coms comg vnw vcasc vcom sfout viso iso vrst reset_b cap4p vbp vbn vdd 0 column_core
 Xdet4 det4 detcom detector idet={idet}
-Xpixel4 det4 row4 row_b4 meter dump coms comg vnw vcasc vdd 0 pixel
-Vmeter col meter 0
 Xdet5 det5 detcom detector idet={idet}
-Xpixel5 det5 row_idle row_b_idle col dump coms comg vnw vcasc vdd 0 pixel
 Xdet6 det6 detcom detector idet={idet}
-Xpixel6 det6 row_idle row_b_idle col dump coms comg vnw vcasc vdd 0 pixel
 Xdet7 det7 detcom detector idet={idet}
-Xpixel7 det7 row_idle row_b_idle col dump coms comg vnw vcasc vdd 0 pixel
 Xdet8 det8 detcom detector idet={idet}
-Xpixel8 det8 row_idle row_b_idle col dump coms comg vnw vcasc vdd 0 pixel
 Xdet9 det9 detcom detector idet={idet}
-Xpixel9 det9 row_idle row_b_idle col dump coms comg vnw vcasc vdd 0 pixel
 Xdet10 det10 detcom detector idet={idet}
-Xpixel10 det10 row_idle row_b_idle col dump coms comg vnw vcasc vdd 0 pixel
 Xdet11 det11 detcom detector idet={idet}
-Xpixel11 det11 row_idle row_b_idle col dump coms comg vnw vcasc vdd 0 pixel
 Xdet12 det12 detcom detector idet={idet}
-Xpixel12 det12 row_idle row_b_idle col dump coms comg vnw vcasc vdd 0 pixel
 Xdet13 det13 detcom detector idet={idet}
-Xpixel13 det13 row_idle row_b_idle col dump coms comg vnw vcasc vdd 0 pixel
 Xdet14 det14 detcom detector idet={idet}
-Xpixel14 det14 row_idle row_b_idle col dump coms comg vnw vcasc vdd 0 pixel
 Xdet15 det15 detcom detector idet={idet}
-Xpixel15 det15 row_idle row_b_idle col dump coms comg vnw vcasc vdd 0 pixel
+Xcore det0 det1 det2 det3 det4 det5 det6 det7 det8 det9 det10 det11 det12 det13 det14 det15
++ row0 row_idle row_idle row_idle row_idle row_idle row_idle row_idle
++ row_idle row_idle row_idle row_idle row_idle row_idle row_idle row_idle
++ row_b0 row_b_idle row_b_idle row_b_idle row_b_idle row_b_idle row_b_idle row_b_idle
++ row_b_idle row_b_idle row_b_idle row_b_idle row_b_idle row_b_idle row_b_idle row_b_idle
++ col dump coms comg vnw vcasc vcom sfout viso iso vrst reset_b cap4p vbp vbn vdd 0 column_core
+Xdet16 det16 detcom detector idet={idet}
+Xpixel16 det16 row16 row_b16 meter dump coms comg vnw vcasc vdd 0 pixel
+Vmeter col meter 0
 Xcds sfout pfout vclamp clamp vbp vbn vdd 0 cds
 Xoutbuf pfout out disch vbn vdd 0 outbuf
 Xbias ibias vbn vbp vcasc viso vdd 0 bias
 Xsampler out sample hold 0 sampler
 
-* Wire loads of the column
-Cw_col col 0 75f
-Cw_dump dump 0 75f
-Cw_coms coms 0 75f
-Cw_comg comg 0 75f
-Cw_vnw vnw 0 75f
-Cw_vcasc vcasc 0 75f
+* Wires outside the drawn core, and the row lines of the schematic pixel
 Cw_sfout sfout 0 10f
 Cw_pfout pfout 0 10f
 Cw_out out 0 40f
-Cw_row0 row0 0 6f
-Cw_row_b0 row_b0 0 6f
-Cw_row4 row4 0 6f
-Cw_row_b4 row_b4 0 6f
+Cw_row16 row16 0 6f
+Cw_row_b16 row_b16 0 6f
 
 .control
 set num_threads=1
-save v(det0) v(det1) v(det2) v(det3) v(det4) v(det5) v(det6) v(det7) v(det8) v(det9) v(det10) v(det11) v(det12) v(det13) v(det14) v(det15) v(vcom) i(vmeter) v(xcore.xintegrator_int) v(hold) v(sample) v(vdd)
+save v(det0) v(det1) v(det2) v(det3) v(det4) v(det5) v(det6) v(det7) v(det8) v(det9) v(det10) v(det11) v(det12) v(det13) v(det14) v(det15) v(det16) v(vcom) i(vmeter) v(xcore.xintegrator_int) v(hold) v(sample) v(vdd)
 
 let k = 0
 foreach current @CURRENTS@
@@ -120,7 +106,7 @@ foreach current @CURRENTS@
   let worst_drift = 0
   let vcom_level = -1e3
   meas tran vcom_level find v(vcom) at=1u
-  foreach node det0 det1 det2 det3 det4 det5 det6 det7 det8 det9 det10 det11 det12 det13 det14 det15
+  foreach node det0 det1 det2 det3 det4 det5 det6 det7 det8 det9 det10 det11 det12 det13 det14 det15 det16
     let det_now = 1e3
     let det_before = -1e3
     meas tran det_now find v($node) at=1u
@@ -135,13 +121,13 @@ foreach current @CURRENTS@
   let start_error_mv = 1000*worst_error
   let start_drift_mv = 1000*worst_drift
 
-  * Pixel 4 is read in the row from 3.5 us and pixel 0 in the row from 6 us: clamp release at 75 ns, integration
+  * Pixel 16 is read in the row from 3.5 us and pixel 0 in the row from 6 us: clamp release at 75 ns, integration
   * end at 2075 ns, SAMPLE fall at 2475 ns
   let half = v(vdd)[0]/2
   let charge = -1
   meas tran charge integ i(vmeter) from=3.575u to=5.575u
   * The currents that the simulation ran with, from the metered pixel's and pixel 0's detector sources
-  let metered_current = @i.xdet4.idet[dc]
+  let metered_current = @i.xdet16.idet[dc]
   let drawn_current = @i.xdet0.idet[dc]
   echo "mirror_current$&k = $&metered_current"
   echo "mirror_drawn_current$&k = $&drawn_current"

@@ -21,7 +21,7 @@ Rclamp vclamp_source VCLAMP 1k
 Vibias ibias_supply 0 {vdd}
 Ibias ibias_supply IBIAS 1u
 
-* Detectors: the read pixels are the drawn core's, and the twelve others sit at mid-scale on the dump
+* Detectors: the three read pixels, and the thirteen others at mid-scale on the dump
 Vdetcom DETCOM 0 {vcom}
 Xdet0 DET0 DETCOM detector idet=@HIGH@n
 Xdet1 DET1 DETCOM detector idet=@LOW@n

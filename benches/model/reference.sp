@@ -1,4 +1,4 @@
-Model reference: the column's readings of eight pixels, drawn and schematic, low and high in turn
+Model reference: the column's readings of eight pixels, low and high in turn
 
 .include "@HEADER@"
 .include "@NETLIST@"
@@ -21,7 +21,7 @@ Rclamp vclamp_source VCLAMP 1k
 Vibias ibias_supply 0 {vdd}
 Ibias ibias_supply IBIAS 1u
 
-* Detectors: the eight read pixels alternate between the drawn core (0 to 3) and schematic pixels (4 to 7)
+* Detectors: the eight read pixels, low and high in turn, and the others at mid-scale on the dump
 Vdetcom DETCOM 0 {vcom}
 Xdet0 DET0 DETCOM detector idet={reading_current0}
 Xdet1 DET1 DETCOM detector idet={reading_current2}
