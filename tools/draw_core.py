@@ -366,9 +366,9 @@ def draw_pixel(layout):
 
     # Mirror units, and their OUTMID lines out to the cascode stack
     rows, column, right = mirror_rows(pixel)
-    if right + 0.7 > CASCODE_X - 0.5:
-        raise SystemExit(f"mirror rows reach x = {right:.2f} um, into the cascode stack")
-    outmid_x = CASCODE_X - 0.35
+    if right > CASCODE_X - 0.63:
+        raise SystemExit(f"mirror rows of {UNIT['l']:g} um units reach x = {right:.2f} um, into the cascode stack")
+    outmid_x = CASCODE_X - 0.36
     for row in rows:
         line = row["y"] + 0.6
         for x in row["drains"]["o"]:
@@ -376,17 +376,25 @@ def draw_pixel(layout):
         via(pixel, 1, outmid_x, line)
         pixel.box("met2", min(row["drains"]["o"]) - 0.16, line - 0.15, outmid_x + 0.16, line + 0.15)
 
-    # Cascode stack: five outputs, the input cascode level with the input unit's INMID line, five outputs
+    # Cascode stack: five outputs, the input cascode level with the input unit's INMID line, five outputs. It
+    # sits as low as VCASC's contact under it allows, and must end under MNl.
     w, l = CASCODE["w"], CASCODE["l"]
-    inmid_y = rows[1]["y"] + UNIT["w"] - 0.57
+    length, row, mnl_y = 5 * l + 6 * SD, rows[1], PIXEL_WELL_Y - 2.625
+    inmid_y = snap(max(row["y"] + 2.1, SUM_Y + 1.3 + length + 0.27 + 0.145))
     input_y = snap(inmid_y - 0.145)
-    lower_y = snap(input_y - 0.27 - (5 * l + 6 * SD))
+    lower_y = snap(input_y - 0.27 - length)
     upper_y = snap(input_y + l + 2 * SD + 0.27)
+    if inmid_y > row["y"] + UNIT["w"] - 0.3:
+        raise SystemExit(f"a cascode stack of {w:g} by {l:g} um units needs the input cascode above the input "
+                         f"unit's drain, {UNIT['w']:g} um wide")
+    if upper_y + length + 0.54 > mnl_y:
+        raise SystemExit(f"a cascode stack of {w:g} by {l:g} um units beside {UNIT['w']:g} um mirror rows runs "
+                         "into MNl")
     lower, upper = (mos(pixel, CASCODE_X, y, w, l, fingers=5, lvt=True, rotate=True, source_bar=True,
                         drain_bar=True) for y in (lower_y, upper_y))
     cascode = mos(pixel, CASCODE_X, input_y, w, l, lvt=True, rotate=True)
     pixel.box("nsdm", CASCODE_X - 0.125, lower_y - 0.125, CASCODE_X + w + 0.125, upper.diff.top + 0.125)
-    pixel.box("met1", CASCODE_X - 0.51, rows[0]["y"] + 0.44, CASCODE_X - 0.19, upper.source_bar.top)
+    pixel.box("met1", CASCODE_X - 0.52, rows[0]["y"] + 0.44, CASCODE_X - 0.2, upper.source_bar.top)
     pixel.box("met1", upper.drain_bar.left, SUM_Y - 0.15, upper.drain_bar.right, upper.drain_bar.top)
 
     # INMID from the input unit to its cascode
@@ -399,8 +407,6 @@ def draw_pixel(layout):
 
     # VCASC: the cascode gates' li line, down past the stack to the bus
     vcasc_y = lower_y - 0.5
-    if vcasc_y < SUM_Y + 0.8:
-        raise SystemExit("the cascode stack leaves no room for VCASC above the SUM line")
     gate = lower.gate
     gate_x = (gate.left + gate.right) / 2
     pixel.box("li", gate.left, vcasc_y - 0.2, gate.right, upper.gate.top)
@@ -439,7 +445,7 @@ def draw_pixel(layout):
     pixel.box("li", well_x + 9.3, drain_y - 0.2, well_x + 9.63, mp1.gate.top)
     via(pixel, 0, well_x + 9.465, drain_y)
     pixel.box("met1", mpi.drain_bar.right - 0.1, mpi.drain_bar.bottom, well_x + 9.61, mpi.drain_bar.top)
-    mnl = mos(pixel, well_x + 9.465 - (2 + SD + 0.145), well_y - 2.625, 2, 2)
+    mnl = mos(pixel, well_x + 9.465 - (2 + SD + 0.145), mnl_y, 2, 2)
     strip = mnl.drain[0]
     pixel.box("met1", strip.left, strip.bottom, strip.right, mpi.drain_bar.top)
 
