@@ -235,8 +235,9 @@ def amplifier_well(block, x, y):
 # The array's pitch, and the pixel's vertical buses on met3 (x of each centre from the pixel's left edge). They
 # cross the pixel from its bottom edge to its top edge, so that abutted pixels and the column circuits join.
 PIXEL_PITCH = 30.0
-PIXEL_BUS = {"COL": 22.5, "DUMP": 23.5, "COMS": 24.5, "COMG": 25.5, "VNW": 26.5, "VCASC": 27.5, "VSS": 28.9}
-PIXEL_BUS_WIDTH = {"VSS": 1.0}
+# VSS keeps 1.34 um (capm.11) from the next column's MIRIN MIM at 0.35 um past the edge.
+PIXEL_BUS = {"COL": 22.5, "DUMP": 23.5, "COMS": 24.5, "COMG": 25.5, "VNW": 26.5, "VCASC": 27.5, "VSS": 28.7}
+PIXEL_BUS_WIDTH = {"VSS": 0.6}
 
 PIXEL_WIDTH, PIXEL_HEIGHT = 92.0, 30.0
 # The pixel's amplifier well; the middle MPiL copy of the column half sits at the same x
@@ -351,7 +352,7 @@ def mirror_rows(pixel):
 
 def draw_pixel(layout):
     pixel = Block(layout, "pixel")
-    ring(pixel, 0, 0, PIXEL_PITCH, PIXEL_PITCH)
+    slot_ring(pixel, PIXEL_PITCH, PIXEL_PITCH)
 
     # Vertical buses, and the ring to the VSS bus at the bottom edge
     for name, x in PIXEL_BUS.items():
@@ -553,13 +554,13 @@ def vertical(block, x, y1, y2, width=LINE_WIDTH):
     block.box("met3", x - width / 2, y1, x + width / 2, y2)
 
 
-def slot_ring(block, height):
-    """The VSS ring of a block in the slot. Its sides reach the slot's edges on li and met1, where the
-    neighbour's ring joins them."""
-    ring(block, 0, 0, CIRCUIT_WIDTH, height)
-    for left in (0, CIRCUIT_WIDTH - 0.37):
+def slot_ring(block, height, width=CIRCUIT_WIDTH):
+    """The VSS ring of a block in the slot or of a pixel. Its sides reach the cell's edges on li and met1,
+    where the neighbour's ring joins them."""
+    ring(block, 0, 0, width, height)
+    for left in (0, width - 0.37):
         block.box("li", left, 0, left + 0.37, height)
-    for left in (0, CIRCUIT_WIDTH - 0.35):
+    for left in (0, width - 0.35):
         block.box("met1", left, 0, left + 0.35, height)
 
 
@@ -1031,7 +1032,7 @@ def place_column_circuits(layout, column, x, y, mirrored=False, suffix=""):
         trans = db.DTrans(db.DTrans.M0 if mirrored else db.DTrans.R0, db.DVector(x, far + sign * offset))
         column.cell.insert(db.DCellInstArray(cell.cell_index(), trans))
     for name, (port_x, port_y) in circuit_ports().items():
-        column.label("met3", name + suffix, x + port_x, far + sign * port_y)
+        column.label("met3", name if name == "VSS" else name + suffix, x + port_x, far + sign * port_y)
     return far
 
 
@@ -1057,13 +1058,54 @@ def draw_core(layout):
     return core
 
 
-def main():
-    out = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build/gds/column_core.gds")
+# Check cell: three columns of an array
+
+def label_pixels(block, x, y, suffix):
+    for k in range(COLUMN_PIXELS):
+        layer, port_x, offset = PIXEL_PORTS["DET"]
+        block.label(layer, f"DET{k}{suffix}", x + port_x, y + k * PIXEL_PITCH + offset)
+
+
+def draw_column_array(layout):
+    """Columns 0 and 2 with their circuits at the bottom, column 1 between them with its circuits mirrored
+    above its pixels, as neighbouring columns of an array alternate. Pixel k of every column sits at the
+    same height, so the row lines join across the three."""
+    core = draw_core(layout)
+    pixel = layout.cell("pixel")
+    array = Block(layout, "column_array")
+    base = CIRCUIT_HEIGHT
+    for column, x in ((0, 0.0), (2, 2 * PIXEL_PITCH)):
+        array.place(core, x, 0)
+        for name, (port_x, port_y) in circuit_ports().items():
+            array.label("met3", name if name == "VSS" else f"{name}_{column}", x + port_x, port_y)
+        label_pixels(array, x, base, f"_{column}")
+    for k in range(COLUMN_PIXELS):
+        array.cell.insert(db.DCellInstArray(pixel.cell_index(), db.DTrans(db.DVector(PIXEL_PITCH,
+                                                                                     base + k * PIXEL_PITCH))))
+    place_column_circuits(layout, array, PIXEL_PITCH, base + COLUMN_PIXELS * PIXEL_PITCH, mirrored=True,
+                          suffix="_1")
+    label_pixels(array, PIXEL_PITCH, base, "_1")
+
+    # Row lines, shared by the three columns
+    for k in range(COLUMN_PIXELS):
+        for name in ("ROW", "ROW_B"):
+            layer, port_x, offset = PIXEL_PORTS[name]
+            array.label(layer, f"{name}{k}", port_x, base + k * PIXEL_PITCH + offset)
+    return array
+
+
+def write(draw, out):
     layout = db.Layout()
     layout.dbu = 0.001
-    draw_core(layout)
+    draw(layout)
     out.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out))
+
+
+def main():
+    out = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build/gds/column_core.gds")
+    write(draw_core, out)
+    write(draw_column_array, out.with_name("column_array.gds"))
 
 
 if __name__ == "__main__":
