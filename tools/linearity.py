@@ -135,10 +135,10 @@ def main():
         "own current, so the previous-row term is zero there. The transfer and the solid INL curves are these.",
         "inl_alternating_pct: the same currents in alternating low and high order (5, 50, 6, 49 nA and so on, the "
         "first after the last), each read after the row before it, with the term (dotted curves).",
-        "inl_frame_steady_pct and inl_frame_pct: the frame bench's sixteen pixels and currents (drawn pixels 0 to 3, "
-        "schematic 4 to 15), in steady order and in the frame's own alternating order with the term.",
+        "inl_frame_steady_pct and inl_frame_pct: the frame bench's sixteen drawn pixels and currents, in steady "
+        "order and in the frame's own alternating order with the term.",
         "previous_row_mv: the term's change of a drawn 5 nA reading after a 50 nA row against one after a 5 nA row.",
-        "The frame reads its rows in alternating low and high order and mixes drawn and schematic pixels. In the "
+        "The frame reads its rows in alternating low and high order. In the "
         f"model, the alternating order moves the INL by at most {shift:.2g}% of full scale at these corners, and the "
         f"frame's rows give {', '.join(f'{value:.3g}%' for value in frame)} at {', '.join(CORNERS)}. "
         + comparison,
