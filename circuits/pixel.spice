@@ -16,8 +16,11 @@ XCc GATE DET sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF at tt
 * Injection transistor, mirror and steering pair
 .subckt injection_mirror DET GATE ROW ROW_B COL DUMP VCASC VNW VSS
 * MP1 sits in the pair's well. VNW is highest at ff_hot, where its reverse bias lifts MP1's threshold, so
-* the gate need not rise above DET at 5 nA and MPi keeps its drain room.
-XMP1 MIRIN GATE DET VNW sky130_fd_pr__pfet_01v8_lvt w=6 l=0.42 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ W/L 14, 6 fF of gate on the amplifier output
+* the gate stays near DET at 5 nA and MPi keeps its drain room.
+* MP1's width sets GATE's level. At W/L 14, 50 nA pulled GATE to 45 mV above MNl's saturation edge at sf,
+* 1.62 V, -40 C and VCOM 0.7 V, where MNl's output resistance fell fourfold and the bias change passed 2.8 mV.
+* W/L 28 lifts GATE by 23 mV and still leaves MPi its drain room at ff, 1.62 V, 85 C and VCOM 1.0 V.
+XMP1 MIRIN GATE DET VNW sky130_fd_pr__pfet_01v8_lvt w=12 l=0.42 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ W/L 28 for GATE's headroom, 9 fF of gate on the amplifier output at tt
 
 * Mirror input
 XMin INMID MIRIN VSS VSS sky130_fd_pr__nfet_01v8 w=3.3 l=2.75 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ 9 um2 unit for the 30 um pitch, W/L kept for the headroom
