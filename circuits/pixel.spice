@@ -23,25 +23,29 @@ XCc GATE DET sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF at tt
 XMP1 MIRIN GATE DET VNW sky130_fd_pr__pfet_01v8_lvt w=12 l=0.42 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ W/L 28 for GATE's headroom, 9 fF of gate on the amplifier output at tt
 
 * Mirror input
-XMin INMID MIRIN VSS VSS sky130_fd_pr__nfet_01v8 w=3.3 l=2.75 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ 9 um2 unit for the 30 um pitch, W/L kept for the headroom
-XMcin MIRIN VCASC INMID VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ low-threshold cascode, W/L kept
+XMin INMID MIRIN VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=2.85 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ 10 um2 unit for the 30 um pitch, W/L near 1.2 kept for the headroom
+* The cascodes are copies of the bias block's cascode replica, since VCASC puts the units at the edge of
+* saturation only through a device of the same length. At l=0.5 and the same W/L they sat 30 mV lower, and
+* at 50 nA and ss_cold the units fell into triode, where the cascodes' mismatch took the gain sigma to 5.2%.
+XMcin MIRIN VCASC INMID VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ low-threshold cascode, the replica's size
 * The units' gate area no longer holds the mirror pole near 500 kHz at 50 nA, which band-limits the amplifier
-* noise that the detector capacitance turns into current. A MIM over the mirror restores it.
-XCm MIRIN VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF
+* noise that the detector capacitance turns into current. A MIM over the mirror restores it, at the largest
+* side that fits there beside the Miller capacitor, since units in saturation widen the mirror's band.
+XCm MIRIN VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF
 
 * Ten output units
 * Separate instances, so that each unit draws its own mismatch and the ten average.
-XMout0 OUTMID MIRIN VSS VSS sky130_fd_pr__nfet_01v8 w=3.3 l=2.75 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ unit
-XMout1 OUTMID MIRIN VSS VSS sky130_fd_pr__nfet_01v8 w=3.3 l=2.75 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ unit
-XMout2 OUTMID MIRIN VSS VSS sky130_fd_pr__nfet_01v8 w=3.3 l=2.75 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ unit
-XMout3 OUTMID MIRIN VSS VSS sky130_fd_pr__nfet_01v8 w=3.3 l=2.75 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ unit
-XMout4 OUTMID MIRIN VSS VSS sky130_fd_pr__nfet_01v8 w=3.3 l=2.75 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ unit
-XMout5 OUTMID MIRIN VSS VSS sky130_fd_pr__nfet_01v8 w=3.3 l=2.75 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ unit
-XMout6 OUTMID MIRIN VSS VSS sky130_fd_pr__nfet_01v8 w=3.3 l=2.75 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ unit
-XMout7 OUTMID MIRIN VSS VSS sky130_fd_pr__nfet_01v8 w=3.3 l=2.75 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ unit
-XMout8 OUTMID MIRIN VSS VSS sky130_fd_pr__nfet_01v8 w=3.3 l=2.75 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ unit
-XMout9 OUTMID MIRIN VSS VSS sky130_fd_pr__nfet_01v8 w=3.3 l=2.75 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ unit
-XMcout SUM VCASC OUTMID VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 m=10 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ten input cascodes, same density
+XMout0 OUTMID MIRIN VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=2.85 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ unit
+XMout1 OUTMID MIRIN VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=2.85 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ unit
+XMout2 OUTMID MIRIN VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=2.85 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ unit
+XMout3 OUTMID MIRIN VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=2.85 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ unit
+XMout4 OUTMID MIRIN VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=2.85 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ unit
+XMout5 OUTMID MIRIN VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=2.85 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ unit
+XMout6 OUTMID MIRIN VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=2.85 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ unit
+XMout7 OUTMID MIRIN VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=2.85 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ unit
+XMout8 OUTMID MIRIN VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=2.85 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ unit
+XMout9 OUTMID MIRIN VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=2.85 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ unit
+XMcout SUM VCASC OUTMID VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 m=10 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ ten input cascodes, same density
 
 * Steering pair
 XMsel COL ROW SUM VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ small, little charge to inject
