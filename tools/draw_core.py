@@ -213,39 +213,7 @@ def ring(block, x1, y1, x2, y2, pmos_body=False, metal=True, width=0.41):
     tap(block, x2 - width, y1 + width, x2, y2 - width, pmos_body, metal, reach=width)
 
 
-# Amplifier well
-
-# The pixel's well holds MPi and MP1. The column half repeats it for each MPiL copy and each dummy, so that
-# every pair device has the same fingers, well margins and neighbour.
-WELL_WIDTH, WELL_HEIGHT = 12.47, 10.19
-
-
-def amplifier_well(block, x, y):
-    """The n-well with its tap ring, MPi (or a copy) and MP1 (or a dummy in its place); returns both."""
-    block.box("nwell", x, y, x + WELL_WIDTH, y + WELL_HEIGHT)
-    ring(block, x + 0.18, y + 0.18, x + WELL_WIDTH - 0.18, y + WELL_HEIGHT - 0.18, pmos_body=True, metal=False)
-    pair = mos(block, x + 1.68, y + 1.8, 7.5, 1.5, fingers=4, pmos=True, lvt=True, flip=True,
-               source_bar=True, drain_bar=True)
-    injection = mos(block, x + 10.55, y + 1.8, 6, 0.42, pmos=True, lvt=True, flip=True)
-    return pair, injection
-
-
-# Pixel
-
-# The array's pitch, and the pixel's vertical buses on met3 (x of each centre from the pixel's left edge). They
-# cross the pixel from its bottom edge to its top edge, so that abutted pixels and the column circuits join.
-PIXEL_PITCH = 30.0
-# VSS keeps 1.34 um (capm.11) from the next column's MIRIN MIM at 0.35 um past the edge.
-PIXEL_BUS = {"COL": 22.5, "DUMP": 23.5, "COMS": 24.5, "COMG": 25.5, "VNW": 26.5, "VCASC": 27.5, "VSS": 28.7}
-PIXEL_BUS_WIDTH = {"VSS": 0.6}
-
-PIXEL_WIDTH, PIXEL_HEIGHT = 92.0, 30.0
-# The pixel's amplifier well; the middle MPiL copy of the column half sits at the same x
-WELL_X, WELL_Y = 32.32, 15.2
-# The buses run in a channel right of the mirror row, so that no mirror unit lies under one
-BUS = {"VBP": 81.2, "VBN": 82.2, "DUMP": 83.2, "COL": 84.2, "COMG": 85.2, "COMS": 86.2, "VNW": 87.2,
-       "VCASC": 88.2, "VDD": 89.4, "VSS": 90.8}
-BUS_WIDTH = {"VDD": 1.0, "VSS": 1.0}
+# Sizes from the schematic
 
 PIXEL_SCHEMATIC = Path(__file__).resolve().parent.parent / "circuits" / "pixel.spice"
 
@@ -262,7 +230,7 @@ def schematic_sizes(path):
 
 
 def pixel_sizes():
-    """Mirror unit, cascode and both MIMs as the pixel's schematic sizes them."""
+    """Mirror unit, cascode, MP1 and both MIMs as the pixel's schematic sizes them."""
     sizes = schematic_sizes(PIXEL_SCHEMATIC)
     unit, cascode = sizes["XMin"], sizes["XMcin"]
     if any(sizes[f"XMout{k}"] != unit for k in range(10)) or sizes["XMcout"] != dict(cascode, m=10):
@@ -271,10 +239,45 @@ def pixel_sizes():
     for name in ("XCm", "XCc"):
         if sizes[name]["w"] != sizes[name]["l"]:
             raise SystemExit(f"{PIXEL_SCHEMATIC}: the drawing needs {name} square")
-    return unit, cascode, sizes["XCm"]["w"], sizes["XCc"]["w"]
+    return unit, cascode, sizes["XMP1"], sizes["XCm"]["w"], sizes["XCc"]["w"]
 
 
-UNIT, CASCODE, MIRIN_MIM, MILLER_MIM = pixel_sizes()
+UNIT, CASCODE, INJECTION, MIRIN_MIM, MILLER_MIM = pixel_sizes()
+
+
+# Amplifier well
+
+# The pixel's well holds MPi and MP1. The column half repeats it for each MPiL copy and each dummy, so that
+# every pair device has the same fingers, well margins and neighbour.
+# MP1 is drawn in two fingers, since one finger of its full width would not fit the well's height.
+INJECTION_FINGERS = 2
+INJECTION_X = 10.55
+WELL_WIDTH = snap(INJECTION_X + INJECTION_FINGERS * INJECTION["l"] + (INJECTION_FINGERS + 1) * SD + 0.92)
+WELL_HEIGHT = 10.19
+if INJECTION["w"] / INJECTION_FINGERS > 7.5:
+    raise SystemExit(f"MP1 in {INJECTION_FINGERS} fingers of {INJECTION['w'] / INJECTION_FINGERS:g} um is wider "
+                     "than MPi's 7.5 um fingers, which set the well's height")
+
+
+def amplifier_well(block, x, y):
+    """The n-well with its tap ring, MPi (or a copy) and MP1 (or a dummy in its place); returns both."""
+    block.box("nwell", x, y, x + WELL_WIDTH, y + WELL_HEIGHT)
+    ring(block, x + 0.18, y + 0.18, x + WELL_WIDTH - 0.18, y + WELL_HEIGHT - 0.18, pmos_body=True, metal=False)
+    pair = mos(block, x + 1.68, y + 1.8, 7.5, 1.5, fingers=4, pmos=True, lvt=True, flip=True,
+               source_bar=True, drain_bar=True)
+    injection = mos(block, x + INJECTION_X, y + 1.8, INJECTION["w"] / INJECTION_FINGERS, INJECTION["l"],
+                    fingers=INJECTION_FINGERS, pmos=True, lvt=True, flip=True, source_bar=True)
+    return pair, injection
+
+
+# Pixel
+
+# The array's pitch, and the pixel's vertical buses on met3 (x of each centre from the pixel's left edge). They
+# cross the pixel from its bottom edge to its top edge, so that abutted pixels and the column circuits join.
+PIXEL_PITCH = 30.0
+# VSS keeps 1.34 um (capm.11) from the next column's MIRIN MIM at 0.35 um past the edge.
+PIXEL_BUS = {"COL": 22.5, "DUMP": 23.5, "COMS": 24.5, "COMG": 25.5, "VNW": 26.5, "VCASC": 27.5, "VSS": 28.7}
+PIXEL_BUS_WIDTH = {"VSS": 0.6}
 
 # Wells keep half the n-well spacing from every cell edge, so that neighbours in any direction stay legal
 WELL_MARGIN = 0.635
@@ -290,7 +293,8 @@ MIRROR_X, MIRROR_TAP_Y = 0.7, 2.0
 # The MIRIN MIM's corner, and the cascode stack's left edge
 MIRIN_MIM_X, MIRIN_MIM_Y = 0.35, 2.3
 CASCODE_X = 21.8
-STEER_Y, SUM_Y = 2.6, 3.7
+# The steering pair sits under the stack, its sources on SUM just below the lowest cascode
+STEER_Y, SUM_Y = 2.0, 2.75
 # DET's drop to the bump pad, left of MPi, and the pad's corner
 DET_X, DET_Y = snap(PIXEL_WELL_X + 0.93), snap(PIXEL_WELL_Y + 1.725)
 PAD_SIZE = 10.0
@@ -378,19 +382,22 @@ def draw_pixel(layout):
         pixel.box("met2", min(row["drains"]["o"]) - 0.16, line - 0.15, outmid_x + 0.16, line + 0.15)
 
     # Cascode stack: five outputs, the input cascode level with the input unit's INMID line, five outputs. It
-    # sits as low as VCASC's contact under it allows, and must end under MNl.
+    # sits as low as SUM under it allows, and must end below the amplifier well.
     w, l = CASCODE["w"], CASCODE["l"]
-    length, row, mnl_y = 5 * l + 6 * SD, rows[1], PIXEL_WELL_Y - 2.625
-    inmid_y = snap(max(row["y"] + 2.1, SUM_Y + 1.3 + length + 0.27 + 0.145))
-    input_y = snap(inmid_y - 0.145)
-    lower_y = snap(input_y - 0.27 - length)
+    length, row = 5 * l + 6 * SD, rows[1]
+    lower_y = snap(SUM_Y + 0.3)
+    input_y = snap(lower_y + length + 0.27)
+    inmid_y = snap(input_y + 0.145)
     upper_y = snap(input_y + l + 2 * SD + 0.27)
-    if inmid_y > row["y"] + UNIT["w"] - 0.3:
-        raise SystemExit(f"a cascode stack of {w:g} by {l:g} um units needs the input cascode above the input "
+    mirin_y = snap(MIRIN_MIM_Y + MIRIN_MIM + 0.14 + 1.2 + 0.3)
+    if not row["y"] + 1.1 <= inmid_y <= row["y"] + UNIT["w"] - 0.3:
+        raise SystemExit(f"a cascode stack of {w:g} by {l:g} um units puts the input cascode beside the input "
                          f"unit's drain, {UNIT['w']:g} um wide")
-    if upper_y + length + 0.54 > mnl_y:
-        raise SystemExit(f"a cascode stack of {w:g} by {l:g} um units beside {UNIT['w']:g} um mirror rows runs "
-                         "into MNl")
+    if upper_y + length + 0.34 > PIXEL_WELL_Y or upper_y + length + 0.11 > mirin_y - 0.16:
+        raise SystemExit(f"a cascode stack of {w:g} by {l:g} um units ends {upper_y + length:.2f} um up, into the "
+                         "amplifier well or MP1's drain")
+    if l + SD < 0.92:
+        raise SystemExit(f"{l:g} um cascodes leave no room for VCASC's contact between their drains")
     lower, upper = (mos(pixel, CASCODE_X, y, w, l, fingers=5, lvt=True, rotate=True, source_bar=True,
                         drain_bar=True) for y in (lower_y, upper_y))
     cascode = mos(pixel, CASCODE_X, input_y, w, l, lvt=True, rotate=True)
@@ -406,13 +413,13 @@ def draw_pixel(layout):
     via(pixel, 1, input_x, inmid_y)
     pixel.box("met2", input_x - 0.16, inmid_y - 0.15, cascode_x + 0.16, inmid_y + 0.15)
 
-    # VCASC: the cascode gates' li line, down past the stack to the bus
-    vcasc_y = lower_y - 0.5
+    # VCASC: the cascode gates' li line, taken out between the lower cascode's first two drains to the bus
+    vcasc_y = lower_y + 2 * (l + SD) + SD / 2
     gate = lower.gate
     gate_x = (gate.left + gate.right) / 2
-    pixel.box("li", gate.left, vcasc_y - 0.2, gate.right, upper.gate.top)
+    pixel.box("li", gate.left, gate.bottom, gate.right, upper.gate.top)
     stack(pixel, gate_x, vcasc_y, 0, 1)
-    pixel.box("met2", gate_x - 0.16, vcasc_y - 0.15, PIXEL_BUS["VCASC"] + 0.185, vcasc_y + 0.15)
+    pixel.box("met2", PIXEL_BUS["VCASC"] - 0.185, vcasc_y - 0.15, gate_x + 0.16, vcasc_y + 0.15)
     via(pixel, 2, PIXEL_BUS["VCASC"], vcasc_y)
 
     # Steering pair under COL and DUMP: gates down to the row lines, sources up to SUM
@@ -430,8 +437,8 @@ def draw_pixel(layout):
         via(pixel, 0, centre, gate_y)
         pixel.box("met1", centre - 0.15, ROW_LINE[line] - 0.15, centre + 0.15, gate_y + 0.145)
         via(pixel, 1, centre, ROW_LINE[line])
-    # One implant over the pair, since its devices sit closer than the implant spacing
-    pixel.box("nsdm", PIXEL_BUS["COL"] - 0.71, STEER_Y - 0.125, PIXEL_BUS["DUMP"] + 0.27, STEER_Y + 0.625)
+    # One implant over the pair and up to the stack's, since they sit closer than the implant spacing
+    pixel.box("nsdm", PIXEL_BUS["COL"] - 0.71, STEER_Y - 0.125, PIXEL_BUS["DUMP"] + 0.27, lower_y - 0.125)
     bar = upper.drain_bar
     via(pixel, 1, (bar.left + bar.right) / 2, SUM_Y)
     pixel.box("met2", sources[0] - 0.16, SUM_Y - 0.15, bar.right + 0.01, SUM_Y + 0.15)
@@ -446,18 +453,20 @@ def draw_pixel(layout):
     pixel.box("li", well_x + 9.3, drain_y - 0.2, well_x + 9.63, mp1.gate.top)
     via(pixel, 0, well_x + 9.465, drain_y)
     pixel.box("met1", mpi.drain_bar.right - 0.1, mpi.drain_bar.bottom, well_x + 9.61, mpi.drain_bar.top)
-    mnl = mos(pixel, well_x + 9.465 - (2 + SD + 0.145), mnl_y, 2, 2)
-    strip = mnl.drain[0]
-    pixel.box("met1", strip.left, strip.bottom, strip.right, mpi.drain_bar.top)
 
-    # MNl gate to COMG, source to VSS
+    # MNl left of the well, its drain on met1 to MPi's drain bar
+    mnl = mos(pixel, well_x - 0.5 - (2 + 2 * SD), well_y + 0.5, 2, 2)
+    strip = mnl.drain[0]
+    pixel.box("met1", strip.left, mpi.drain_bar.bottom, mpi.drain_bar.left + 0.1, mpi.drain_bar.top)
+
+    # MNl gate to COMG, source to the ring's left side
     gate = mnl.gate
-    stack(pixel, PIXEL_BUS["COMG"], (gate.bottom + gate.top) / 2, 0, 2)
+    centre, comg_y = (gate.left + gate.right) / 2, (gate.bottom + gate.top) / 2
+    stack(pixel, centre, comg_y, 0, 1)
+    pixel.box("met2", centre - 0.16, comg_y - 0.15, PIXEL_BUS["COMG"] + 0.185, comg_y + 0.15)
+    via(pixel, 2, PIXEL_BUS["COMG"], comg_y)
     strip = mnl.source[0]
-    vss_y = mnl.diff.bottom + 0.35
-    via(pixel, 1, (strip.left + strip.right) / 2, vss_y)
-    pixel.box("met2", strip.left - 0.045, vss_y - 0.15, PIXEL_BUS["VSS"] + 0.185, vss_y + 0.15)
-    via(pixel, 2, PIXEL_BUS["VSS"], vss_y)
+    pixel.box("met1", 0.1, mnl.diff.bottom + 0.8, strip.right, mnl.diff.bottom + 1.1)
 
     # COMS from MPi's sources, VNW from the well's ring
     bar = mpi.source_bar
@@ -465,12 +474,12 @@ def draw_pixel(layout):
     via(pixel, 1, bar.right - 0.115, coms_y)
     pixel.box("met2", PIXEL_BUS["COMS"] - 0.185, coms_y - 0.15, bar.right + 0.045, coms_y + 0.15)
     via(pixel, 2, PIXEL_BUS["COMS"], coms_y)
-    tie_x, tie_y = well_x + 12.085, well_y + 4.8
+    tie_x, tie_y = well_x + WELL_WIDTH - 0.385, well_y + 4.8
     stack(pixel, tie_x, tie_y, 0, 1)
     pixel.box("met2", PIXEL_BUS["VNW"] - 0.185, tie_y - 0.15, tie_x + 0.16, tie_y + 0.15)
     via(pixel, 2, PIXEL_BUS["VNW"], tie_y)
 
-    # DET: MPi gate up the well's left side to MP1's source, and down to the pad
+    # DET: MPi gate up the well's left side to MP1's sources, and down to the pad
     det_x, det_line, pad_y = DET_X, well_y + 8.9, DET_Y
     gate_y = (mpi.gate.bottom + mpi.gate.top) / 2
     pixel.box("li", well_x + 0.765, mpi.gate.bottom, mpi.gate.left, mpi.gate.top)
@@ -496,37 +505,39 @@ def draw_pixel(layout):
     via(pixel, 1, 1.0, 0.205)
     via(pixel, 2, 1.0, 0.3)
 
-    # Miller MIM beside it, each MIM 1.34 um from the other's plate: DET on the plate, GATE on the top plate
+    # Miller MIM left of the well, above the MIRIN MIM and clear of MIRIN's drop by 1.34 um (capm.11). DET is
+    # on its plate, which reaches the pad's drop, and GATE on its top plate, which runs under the pad's via to
+    # GATE's drop on MPi's drain bar.
     miller = MILLER_MIM
-    miller_x, miller_y = corner_x + size + 1.5, corner_y + size - miller
+    miller_x, miller_y = snap(well_x - 0.7 - miller), snap(pad_y - 0.4)
     gate_drop = PIXEL_BUS["COL"] - 1.2
-    if miller_x + miller + 1.34 > PIXEL_BUS["COL"] - 0.25 or not miller_x < det_x < miller_x + miller:
-        raise SystemExit(f"a {size:g} um MIRIN MIM leaves no room for the Miller MIM left of the buses")
+    if miller_y < corner_y + size + 0.14 + 1.34 or miller_x < column + 0.25 + 1.34:
+        raise SystemExit(f"a {miller:g} um Miller MIM finds no room left of the amplifier well")
     pixel.box("met3", miller_x - 0.14, miller_y - 0.14, miller_x + miller + 0.14, miller_y + miller + 0.14)
     mim(pixel, miller_x, miller_y, miller, miller)
-    pixel.box("met3", det_x - 0.25, miller_y + miller, det_x + 0.25, pad_y + 0.25)
-    top = miller_y + miller
-    pixel.box("met4", miller_x + miller - 0.6, top - 0.6, gate_drop + 0.25, top - 0.1)
-    pixel.box("met4", gate_drop - 0.25, top - 0.6, gate_drop + 0.25, drain_y + 0.25)
+    pixel.box("met3", miller_x + miller, pad_y - 0.25, det_x + 0.25, pad_y + 0.25)
+    link_y = pad_y - 0.59 - 0.3 - 0.25
+    pixel.box("met4", miller_x + miller - 0.6, link_y - 0.25, miller_x + miller - 0.1, miller_y + 0.6)
+    pixel.box("met4", miller_x + miller - 0.6, link_y - 0.25, gate_drop + 0.25, link_y + 0.25)
+    pixel.box("met4", gate_drop - 0.25, link_y - 0.25, gate_drop + 0.25, drain_y + 0.25)
     stack(pixel, gate_drop, drain_y, 1, 3)
 
     # MIRIN: the units' gate lines, the MIM's top plate, the input cascode's drain and MP1's drain
-    mirin_y = snap(corner_y + size + 0.14 + 1.2 + 0.3)
     for row in rows:
         via(pixel, 0, column, row["gate_y"])
     pixel.box("met1", column - 0.15, rows[0]["gate_y"] - 0.15, column + 0.15, mirin_y + 0.15)
     pixel.box("met4", column - 0.25, corner_y + size - 0.5, column + 0.25, mirin_y + 0.25)
     stack(pixel, column, mirin_y, 1, 3)
-    strip = mp1.drain[0]
-    riser_x = (strip.left + strip.right) / 2
     drain = cascode.drain[0]
     cascode_y = (drain.bottom + drain.top) / 2
-    pixel.box("met1", strip.left, cascode_y - 0.15, strip.right, strip.top)
-    via(pixel, 1, riser_x, mirin_y)
-    via(pixel, 1, riser_x, cascode_y)
     via(pixel, 1, CASCODE_X + w - 0.4, cascode_y)
+    via(pixel, 1, column, cascode_y)
+    pixel.box("met2", column - 0.16, cascode_y - 0.15, CASCODE_X + w - 0.24, cascode_y + 0.15)
+    strip = mp1.drain[0]
+    riser_x = (strip.left + strip.right) / 2
+    pixel.box("met1", strip.left, mirin_y - 0.16, strip.right, strip.top)
+    via(pixel, 1, riser_x, mirin_y)
     pixel.box("met2", column - 0.16, mirin_y - 0.15, riser_x + 0.16, mirin_y + 0.15)
-    pixel.box("met2", CASCODE_X + w - 0.56, cascode_y - 0.15, riser_x + 0.16, cascode_y + 0.15)
     return pixel
 
 
@@ -582,7 +593,8 @@ HALF_HEIGHT = 34.5
 VBP_Y = 10.335
 HALF_ROW_Y = [11.5, 23.3]
 VCOM_Y = HALF_ROW_Y[1] + 10.4
-WELL_PITCH = 13.8
+# Neighbouring wells 1.33 um apart, just over nwell.2a
+WELL_PITCH = snap(WELL_WIDTH + 1.33)
 # Wells of each row, right-aligned to the slot: lower row (an empty place, a copy, a dummy), upper row (a
 # dummy, two copies). Each MPiL copy has a well beside it and one above or below it.
 HALF_WELL_X = [snap(CIRCUIT_WIDTH - WELL_MARGIN - WELL_WIDTH - (2 - k) * WELL_PITCH) for k in range(3)]
@@ -663,9 +675,9 @@ def draw_column_half(layout):
         for k, (x, kind) in enumerate(placed):
             pair, injection = amplifier_well(half, x, row_y)
 
-            # Injection dummy: gate to the ring's right side, source and drain down to its bottom
+            # Injection dummy: gate to the ring's right side, sources and drain down to its bottom
             half.box("li", injection.gate.left, injection.gate.bottom, x + WELL_WIDTH - 0.3, injection.gate.top)
-            for strip in (injection.source[0], injection.drain[0]):
+            for strip in injection.source + injection.drain:
                 centre = (strip.left + strip.right) / 2
                 half.box("met1", strip.left, row_y + 0.3, strip.right, strip.top)
                 via(half, 0, centre, row_y + 0.37)
