@@ -11,10 +11,10 @@ SBDI loop gain and phase margin, two-injection probe at the MP1 gate
 * Wiring of the amplifier output in the drawn pixel, from the core's extraction (pixel 0, alike in all sixteen)
 * The pixel is a leaf and carries no wire load of its own, so each broken loop adds it here.
 .subckt gate_wiring GATE DET VNW COMS
-Cw_det GATE DET 5.6f
-Cw_vnw GATE VNW 1.4f
-Cw_coms GATE COMS 1.5f
-Cw_rest GATE 0 2.6f
+Cw_det GATE DET 6.9f
+Cw_vnw GATE VNW 1.8f
+Cw_coms GATE COMS 1.4f
+Cw_rest GATE 0 2.8f
 .ends
 
 * Supplies and pins
