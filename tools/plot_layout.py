@@ -1,4 +1,5 @@
-"""Renders the drawn column core to a PNG without a display."""
+"""Renders the drawn column core to a PNG without a display: the whole column on its side, and below it one pixel
+and the column circuits enlarged."""
 
 import os
 import struct
@@ -6,6 +7,9 @@ import sys
 import zlib
 from pathlib import Path
 
+import tempfile
+
+import klayout.db as db
 import klayout.lay as lay
 
 # Layers shown, bottom up, with their colours
@@ -14,13 +18,38 @@ SHOWN = [
     ((64, 18), 0xb09040, 1, "dnwell"), ((64, 20), 0xe8d890, 0, "nwell"), ((65, 20), 0x30a030, 0, "diff"),
     ((65, 44), 0x90c860, 0, "tap"), ((66, 20), 0xd02020, 0, "poly"), ((67, 20), 0x8040c0, 2, "li"),
     ((68, 20), 0x2060e0, 5, "met1"), ((69, 20), 0xe060a0, 9, "met2"), ((70, 20), 0x20a0a0, 2, "met3"),
-    ((89, 44), 0x707070, 2, "capm"), ((71, 20), 0xa0a020, 1, "met4"),
+    ((89, 44), 0x707070, 2, "capm"), ((71, 20), 0xa0a020, 1, "met4"), ((72, 20), 0xe07020, 1, "met5"),
 ]
 
 
-def render(gds, png, width=520):
+def sheet(gds, out):
+    """A layout of the column turned on its side, with the pixel (four times) and the circuits (twice) below."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    column = layout.cell("column_core")
+    pixel, half, integrator = (layout.cell(name) for name in ("pixel", "column_half", "integrator"))
+    top = layout.create_cell("sheet")
+    length, width = column.dbbox().height(), column.dbbox().width()
+    top.insert(db.DCellInstArray(column.cell_index(), db.DCplxTrans(1, 90, False, length, 0)))
+
+    # Enlarged details under the column
+    below = -20.0
+    size = 4 * pixel.dbbox().height()
+    top.insert(db.DCellInstArray(pixel.cell_index(), db.DCplxTrans(4, 0, False, 0, below - size)))
+    # The column half's bottom edge meets the integrator's top edge, as in the column
+    x = size + 20
+    for cell in (half, integrator):
+        x += 2 * cell.dbbox().height()
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(2, 90, False, x, below - 2 * width)))
+    layout.write(str(out))
+
+
+def render(gds, png, width=1000):
     view = lay.LayoutView()
-    view.load_layout(str(gds), True)
+    with tempfile.TemporaryDirectory() as folder:
+        staged = Path(folder) / "sheet.gds"
+        sheet(gds, staged)
+        view.load_layout(str(staged), True)
     view.max_hier()
     view.clear_layers()
     for (layer, datatype), colour, stipple, name in SHOWN:
