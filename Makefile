@@ -76,7 +76,7 @@ datasheet: rtl layout
 	$(SIGNOFF) sim signoff/readout.toml lag --corner tt --schematic -j 1 --out build/datasheet/lag
 	python3 tools/datasheet.py --run $(RUN)/signoff/readout --core $(RUN)/signoff/core \
 		--schematic build/datasheet/frame build/datasheet/settle build/datasheet/core build/datasheet/lag \
-		--label "$(RUN_LABEL)" --schematic-label "schematic run at tt, make datasheet"
+		--label "$(RUN_LABEL)" --schematic-label "schematic run at tt, make datasheet" --gds $(RUN)/gds/column_core.gds
 
 clean:
 	rm -rf build

@@ -59,9 +59,29 @@ Block diagram
      - rtl/sequencer.sv
      - row timing at 40 MHz, 100 cycles a row, 16 rows a frame
 
-The core (column half, four pixels and the integrator) is drawn by tools/draw_core.py. It measures 92 by
-217 um (column_core.area_um2 = 20014 in the core configuration's part of the CI run of commit 1ee833a). The
-other twelve pixels, the CDS stage, the output buffer and the bias block are schematics.
+Drawn column
+------------
+
+The column core (the column half, all sixteen pixels and the integrator) is drawn by tools/draw_core.py. The
+pixel sits under its detector, so the array's pitch is the pixel's width. Each pixel is a 30 by 30 um cell with
+the detector's bump pad (10 by 10 um on met5, DET) over its amplifier, its mirror in three rows of six units with
+a dummy at both ends of each row, the MIRIN capacitor over the mirror and the Miller capacitor beside the
+amplifier's well, and the seven column buses
+(COL, DUMP, COMS, COMG, VNW, VCASC, VSS) on met3 from its bottom edge to its top edge. ROW and ROW_B cross the
+pixel on met2 from edge to edge, so the row lines of neighbouring columns join by abutment. The column half and
+the integrator sit at one end of the pixel stack in a slot of two pitches (60 um), and every well keeps half its
+spacing rule from each edge of its cell (the integrator's deep n-well 3.865 um), so any neighbour that keeps the
+same margins is legal.
+
+The supported arrangement is a row of columns at the 30 um pitch whose circuits alternate between the two ends
+of the array: column k's pixels take x from 30k to 30k + 30 um, and its circuits x from 30k to 30k + 60 um at its
+own end. The check cell column_array holds three columns arranged so, the middle one with its circuits at the far
+end, with the row lines and VSS shared; it passes DRC and LVS against circuits/column_array.spice in the core
+configuration. The CDS stage, the output buffer and the bias block are not drawn yet and are simulated as
+schematics.
+
+.. pitch start
+.. pitch end
 
 Pins
 ----
@@ -657,6 +677,7 @@ noise run named above). The pixel's current noise is referred to the detector th
 
 .. image:: noise.png
 
-The drawn core (tools/plot_layout.py from tools/draw_core.py's GDS):
+The drawn column on its side, with one pixel enlarged four times and the column circuits twice below it
+(tools/plot_layout.py from tools/draw_core.py's GDS):
 
 .. image:: core_layout.png

@@ -447,6 +447,54 @@ A model fault caught only through the drawn pixels
    brighter one, or a small step, while the reference reads 50 nA right after 5 nA. In a scratch copy of commit
    dad1829 with the patch, that reading came out 19.9 mV high and model_agreement read 4.56% at tt.
 
+Column at an array pitch
+------------------------
+
+Thirteen units in one row
+   Units of 9 to 10 um2 with a dummy at each end still need at least 39.5 um in one row, even with shared
+   diffusions. The mirror is three rows of six in the 30 um pixel, each row with a dummy at both ends, and the
+   spare place is a dummy beside the input.
+
+Bias change at sf, 1.62 V and -40 C
+   With the first cut at the pitch, 50 nA pulled GATE to 43 mV above MNl's saturation edge at sf_cold and VCOM
+   0.7 V, where MNl's output resistance fell fourfold, the loop gain from 25.7 to 13.2 and the bias change rose
+   to 2.893 mV (schematic bias bench). MP1 went from W/L 14 to 28, which lifts GATE by 23 mV. The worst bias
+   change over the corners and crossings is now 2.302 mV, at ff_low_supply and VCOM 1.0 V. Other attempts are in
+   Runs outside CI.
+
+Cascodes shorter than their replica
+   Cascodes of w=3 l=0.5 kept the old W/L, but their threshold is not that of the bias block's w=6 l=1 replica.
+   The unit drains sat 30 mV below the replica's, the units ran in triode at 50 nA at ss_cold, cascode mismatch
+   reached the gain, and mirror_spread read 5.19% there. The cascodes are back at the replica's size, and the
+   spread is 2.93% at ss_cold.
+
+Noise after the units came back into saturation
+   With saturated units the mirror's band widened and the input unit's flicker grew, and the noise estimate rose
+   to 1247 e- at tt. Units of 10 um2 and a 15 um MIRIN MIM bring it to 1209 e-.
+
+Miller capacitor beside the MIRIN capacitor
+   A 15 um MIRIN MIM leaves 0.92 um too little for the Miller MIM beside it over the mirror, left of the buses
+   and 1.34 um from the COL bus (capm.11). The Miller MIM sits above the MIRIN MIM, left of the amplifier well.
+
+Neighbouring columns
+   The check cell of three columns found the pixel's ring 0.08 um (li) and 0.12 um (met1) short of the side
+   edges, which left 26708 li and 10768 met1 spacing errors between columns in Magic's rules, and the next
+   column's VSS bus 1.15 um from the MIRIN MIM's capm (capm.11 wants 1.34 um). The ring's sides now reach the
+   edges, and the VSS bus is 0.6 um wide at x 28.7 um.
+
+Deep n-well margin in the 60 um slot
+   Half of each spacing rule alone would put a neighbour's n-well 3.785 um from the integrator's deep n-well,
+   under the 4.5 um of nwell.7. The deep n-well keeps 3.865 um from the slot's edges, that rule less the
+   n-wells' own 0.635 um margin.
+
+Step size at the reset edge
+   The lag bench read the first row after a reset 0.389 mV above the same pixel in the next frame at
+   ff_low_supply, and about 0.25 mV of that came from the integration method. INT's step at the release of
+   RESET_B differed by 0.84 mV between the two rows with the trapezoidal rule at the benches' 5 ns steps, and by
+   0.004 mV with 1 ns steps, so the difference came from the step size after a row that started 54 mV below
+   VRST, not from the circuit. Every transient deck now integrates with Gear, which gave 0.219 mV at 5 ns steps against 0.138 to
+   0.163 mV at 1 ns (Runs outside CI).
+
 Sequencer flow
 --------------
 

@@ -371,3 +371,79 @@ recorded here.
      - endangers CI time
      - The mode block runs go in a bench of their own.
      - as planned: CI time, once the mode block runs are built
+
+
+The column at an array pitch
+----------------------------
+
+The signed-off column with its margins (clean-clone CI of commit 45cdf85) was run at corners that no
+configuration names and read as netlists and waveforms; the plan's section on the column at an array pitch was
+then read against the circuits as built. The figures in the failing cases are those runs at 45cdf85; the last
+column names what covers each finding now, with the run that gave its figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - Skewed process corners were never run. At sf, 1.62 V and -40 C the bias change from 5 to 50 nA was
+       2.815 mV at VCOM 0.7 V (94% of the row), and at fs, 1.62 V and -40 C the lag was 0.095% of full scale.
+     - thin margin on bias_stability
+     - sf and fs at 1.62 V and -40 C (resistors and capacitors high) and at 1.98 V and 85 C (low) join the
+       crossings, with aims of 2.5 mV for the bias change and 0.05% for the lag at every corner and crossing.
+     - benches/crossings.toml and benches/core_crossings.toml; the crossing runs in Runs outside CI, Column at
+       an array pitch, with their commits. The worst bias change is 2.302 mV (ff_low_supply, VCOM 1.0 V) and
+       the worst lag @LAG@.
+   * - 35
+     - The drawn pixel was 92.25 um wide, so no array under 92 um could use the column. Most of the width was
+       thirteen mirror units of 30 um2 in one row, sized for matching that the specification does not ask for.
+     - the IP fits no array of a usual pitch
+     - Pixel redrawn in a 30 by 30 um cell with its bump pad, sixteen pixels drawn at that pitch, column
+       circuits at most 60 um wide.
+     - the pixel's and the column's dimensions from build/gds/column_core.gds in the README; DRC and LVS of
+       column_core and column_array in the core configuration
+   * - 36
+     - A smaller MPi loses gm/I in moderate inversion, the loop gain falls from 36.7 to about 23 at 5 nA, and
+       the bias change rises past 3 mV at ss_cold and past 4 mV at sf, 1.62 V and -40 C.
+     - breaks bias_stability
+     - MPi keeps w=30 l=1.5 in a well beside the mirror, and the column half's five wells sit in two rows. The
+       resized pixel met its own limit at sf, 1.62 V and -40 C only after MP1 went to W/L 28 (Design failures,
+       Bias change at sf, 1.62 V and -40 C).
+     - row bias_stability at every corner; the bias bench at the seven crossings on the resized schematic pixel
+       (commit b654211), worst 2.302 mV
+   * - 37
+     - The eleven unit gates on MIRIN set the mirror pole near 500 kHz at 50 nA, which band-limits the amplifier
+       noise that the detector capacitance turns into current. Units of 8 to 10 um2 alone move the pole up
+       threefold and bring the sum near the row.
+     - endangers the noise row
+     - A 15 um MIM (0.45 pF) on MIRIN over the mirror, and units of 10 um2.
+     - row noise with the bench's table by source: 1209 e- at tt on the schematic at commit b654211 (mirror
+       922, amplifier 598, bias 404 e-), against 1006 e- with the 30 um2 units
+   * - 38
+     - With every bench on the drawn column, nothing behind model_agreement would include pixel.spice, so a
+       circuit fault planted there would no longer move the fit.
+     - breaks the fault check
+     - The one-pixel benches and the model's mirror block run keep the schematic pixel, which LVS ties to the
+       drawing. The mirror run meters a seventeenth, schematic pixel on the drawn column's lines.
+     - LVS of column_core and column_array; the model fault (discharge gate on VBN) and model_agreement in CI
+   * - 39
+     - Every drawn block lengthens the frame, the longest run in CI, on the Sparse solver.
+     - endangers the 30-minute aim
+     - The transient decks run on KLU and the .noise decks on Sparse. Every transient deck also integrates with
+       Gear (Design failures, Step size at the reset edge).
+     - the frame and the model bench timed at tt with sixteen drawn pixels (Runs outside CI); CI time in the
+       README
+   * - 40
+     - Single-column DRC and LVS passed while the row lines stopped at the steering gate and the integrator's
+       deep n-well sat 1.0 um from the cell's edge, so abutted columns would leave every row open and break the
+       4.5 um well spacing.
+     - array-level opens and spacing errors pass every check
+     - ROW and ROW_B cross each pixel from edge to edge, every well keeps half its spacing from each edge (the
+       deep n-well 3.865 um), and the check cell column_array holds three columns at the pitch, the middle
+       one's circuits at the far end.
+     - DRC and LVS of column_array in the core configuration, against circuits/column_array.spice

@@ -331,3 +331,94 @@ The first fit used a quadratic in ln I for the mirror gain and missed the ss_col
 shunt-current term now carries (Design failures, Model). The record of commit 43c63e2, before the previous-row
 term and the noise estimate after CDS, gave a noise floor of 576, 578 and 544 e- and INL in steady order of
 0.096, 0.087 and 0.157% at tt, ss_cold and ff_hot.
+
+Column at an array pitch
+------------------------
+
+The crossings above ran with the 92 um pixel. The pixel of the 30 um pitch was sized on the one-pixel benches at
+the three sign-off corners and at seven crossings: the three above and four skewed ones, slow n with fast p (sf)
+and fast n with slow p (fs), each at 1.62 V and -40 C with resistors and capacitors high (sf_cold, fs_cold) and
+at 1.98 V and 85 C with them low (sf_hot, fs_hot). benches/crossings.toml and benches/core_crossings.toml hold
+all seven.
+
+Pixel on the schematic
+~~~~~~~~~~~~~~~~~~~~~~
+
+Commands: `signoff sim signoff/readout.toml BENCH --corner tt,ss_cold,ff_hot --samples 0` for bias, loop and
+noise, the same without --samples for spread and mirror (50 samples each), loop with `--corner ss_cold --samples
+20 --at vcom=1.0` for the mismatch rows, and `signoff sim benches/crossings.toml bias loop --corner CROSSING
+--samples 0` at each crossing, all on the pixel of commit b654211.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - bias.delta_mv, VCOM 0.7 / 1.0 V
+     - at most 3 mV
+     - 1.691 / 1.498
+     - 1.904 / 1.37
+     - 1.823 / 1.768
+   * - spread.offset_mv, 3 sigma low / high
+     - within 40 mV
+     - -6.11 / 10.87
+     - -2.35 / 15.52
+     - -9.45 / 6.92
+   * - mirror.gain, sigma over mean
+     - at most 5%
+     - 2.41%
+     - 2.93%
+     - 2.06%
+   * - loop.phase_margin_deg / common_mode_deg, worse VCOM end
+     - at least 45 deg
+     - 55.33 / 55.74
+     - 54.29 / 55.78
+     - 56.77 / 56.32
+   * - noise.electrons
+     - at most 1500 e-
+     - 1208.6
+     - 1205.0
+     - 1200.9
+
+Over 20 mismatch samples at ss_cold and VCOM 1.0 V, the least margins are 50.51 degrees (loop_mismatch) and
+51.07 degrees (loop_common_mode_mismatch). At the crossings the bias change is at most 2.302 mV (ff_low_supply,
+VCOM 1.0 V), followed by sf_cold (2.235 mV), fs_hot (1.972 mV), sf_hot (1.93 mV), ss_passives_low (1.905 mV),
+ff_passives_high (1.823 mV) and fs_cold (1.553 mV), each at its worse VCOM end. The least loop margins at a
+crossing are 51.46 and 53.09 degrees at ss_passives_low and VCOM 1.0 V, and every other crossing holds at least
+53.67 degrees.
+
+The first cut at the pitch (9 um2 units, cascodes of w=3 l=0.5, MP1 of W/L 14) gave a bias change of 2.893 mV
+at sf_cold and VCOM 0.7 V. These DC operating-point runs of the bias bench's circuit looked for the cheapest
+remedy (the first cut reads 2.892 mV in this form):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - sf_cold, VCOM 0.7 V
+     - ff_low_supply, VCOM 1.0 V
+   * - MP1 w = 9, 10, 12, 18 um at l = 0.42 um
+     - 2.485, 2.388, 2.246, 2.011 mV
+     - 2.256 mV at w = 10, 2.302 mV at w = 12
+   * - MP1 l = 0.35 um, w = 6 or 8 um
+     - 1.89, 1.89 mV
+     - 3.02, 3.21 mV (MPi loses its drain room)
+   * - MP1 w = 12 um, l = 0.84 or 0.5 um
+     - 10.47, 3.515 mV
+     - not run
+   * - MNl w=4 l=2, w=3 l=3, w=4 l=4
+     - 2.540, 2.654, 2.531 mV
+     - not run
+   * - MNl w=4 l=2 with MP1 w = 9 um
+     - 2.267 mV
+     - 2.312 mV
+
+MP1 at w = 12 um balances the two crossings and leaves MNl, the COMG pole and the column half as they were.
+
+Drawn column
+~~~~~~~~~~~~
+
+@CROSSINGS@

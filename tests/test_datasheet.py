@@ -8,9 +8,10 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
-from datasheet import (END, MARGINS_END, MARGINS_START, NOISE_END, NOISE_START, README_END, README_START, START,  # noqa: E402
-                       by_corner, corner_cell, limit_text, markdown, noise_by_source, noise_rst, noise_shares, replace, rst,
-                       table, values, worst)
+from datasheet import (END, MARGINS_END, MARGINS_START, NOISE_END, NOISE_START, PITCH_END, PITCH_START,  # noqa: E402
+                       README_END, README_PITCH_END, README_PITCH_START, README_START, START, by_corner, corner_cell,
+                       dimensions, limit_text, markdown, noise_by_source, noise_rst, noise_shares, pitch_markdown,
+                       replace, rst, table, values, worst)
 
 CASES = ROOT / "tests" / "cases"
 
@@ -205,7 +206,9 @@ def test_a_noise_run_without_logs_fails(tmp_path):
 @pytest.mark.parametrize("path, start, end", [("doc/datasheet.rst", START, END),
                                               ("doc/datasheet.rst", MARGINS_START, MARGINS_END),
                                               ("doc/datasheet.rst", NOISE_START, NOISE_END),
-                                              ("README.md", README_START, README_END)])
+                                              ("doc/datasheet.rst", PITCH_START, PITCH_END),
+                                              ("README.md", README_START, README_END),
+                                              ("README.md", README_PITCH_START, README_PITCH_END)])
 def test_each_generated_section_has_one_pair_of_markers(path, start, end):
     text = (ROOT / path).read_text()
     assert replace(text, start, end, start + "written here" + end, path).count("written here") == 1
@@ -214,3 +217,41 @@ def test_each_generated_section_has_one_pair_of_markers(path, start, end):
 def test_a_missing_marker_fails():
     with pytest.raises(ValueError, match="exactly one"):
         replace("text without markers", NOISE_START, NOISE_END, "", "a file")
+
+
+# Drawn dimensions
+def draw_cells(folder, array=True):
+    """A column of known size: a 30 um pixel whose ring implant reaches 0.125 um past its edges."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    metal, implant = layout.layer(68, 20), layout.layer(94, 20)
+    sizes = {"pixel": (30, 30), "column_half": (60, 34.5), "integrator": (60, 97.32)}
+    cells = {}
+    for name, (width, height) in sizes.items():
+        cells[name] = layout.create_cell(name)
+        cells[name].shapes(metal).insert(db.DBox(0, 0, width, height))
+        cells[name].shapes(implant).insert(db.DBox(-0.125, -0.125, width + 0.125, height + 0.125))
+    column = layout.create_cell("column_core")
+    column.insert(db.DCellInstArray(cells["integrator"].cell_index(), db.DTrans(0, 0)))
+    column.insert(db.DCellInstArray(cells["column_half"].cell_index(), db.DTrans(0, 97.32)))
+    for k in range(16):
+        column.insert(db.DCellInstArray(cells["pixel"].cell_index(), db.DTrans(0, 131.82 + 30 * k)))
+    layout.write(str(folder / "column_core.gds"))
+    if array:
+        layout.rename_cell(column.cell_index(), "column_array")
+        layout.write(str(folder / "column_array.gds"))
+    return folder / "column_core.gds"
+
+
+def test_dimensions_leave_the_implants_out(tmp_path):
+    found = dimensions(draw_cells(tmp_path))
+    assert found["pixel"] == (30, 30)
+    assert found["column_core"] == (60, 611.82)
+    assert "| column circuits: column half and integrator | 60 um | 131.82 um |" in pitch_markdown(found, "a run")
+
+
+def test_dimensions_without_the_check_cell_fail(tmp_path):
+    with pytest.raises(Exception):
+        dimensions(draw_cells(tmp_path, array=False))

@@ -1,8 +1,13 @@
 # SCI column readout
 
 A switch-current-integration column readout for an infrared focal-plane array on SKY130 (1.62 to 1.98 V,
--40 to 85 C). Every pixel holds its detector at the set point VCOM with a share-buffered direct-injection (SBDI)
-loop that never stops, and a cascode mirror copies the detector current ten times. That copy always flows: a
+-40 to 85 C), drawn at a 30 um pixel pitch. Each pixel sits under its detector in a 30 by 30 um cell with the
+detector's bump pad on the top metal, and all sixteen pixels of a column are drawn, abutted at the pitch. The
+column's own circuits sit at one end of its pixels within two pitches (60 um), so neighbouring columns put theirs
+at opposite ends of the array, and a camera tiles the column side by side with its row lines joining across.
+
+Every pixel holds its detector at the set point VCOM with a share-buffered direct-injection (SBDI) loop that
+never stops, and a cascode mirror copies the detector current ten times. That copy always flows: a
 complementary steering pair sends it either onto the column line COL or onto a dump line held at COL's level, so
 the mirror never sees a transient. The selected row discharges a shared 2 pF integrator (4 pF with CAP4P) for
 2 us, and a clamp-capacitor CDS stage and a dynamically discharged follower hand the result to a 2 pF sampler
@@ -14,29 +19,32 @@ The structure follows the switch-current integration readout of "A New Cryogenic
 Infrared Focal Plane Array" (section II), scaled to a 1.8 V process, with true CDS order and current steering.
 
 ```
- detector (bench)     pixel x16                               column, once
+ detector (bench)     pixel x16, 30 x 30 um                   column circuits, 60 um wide, and the chain
  I_det||20M||2p  +------------------------------+  COL  +---------------------------------------------+
   DET ---------->| MP1 -> mirror x10 -+- ROW ----|------>| Miso (ISO) -> INT (2p | 4p) -> DNW NMOS SF |
-                 |  ^ MPi/MNl         +- ROW_B --|-> DUMP (held at COL level)  ^ VRST reset          |
+  (bump pad)     |  ^ MPi/MNl         +- ROW_B --|-> DUMP (held at COL level)  ^ VRST reset          |
                  +--|-----|---------------------+       | SFOUT -> Cclamp -> CL (VCLAMP) -> PMOS SF   |
    COMS, COMG, VNW <+-----+-> column half                |  -> PFOUT -> DNW NMOS buffer + DISCH -> OUT --> 2 pF sampler
                                                          +---------------------------------------------+
  sequencer (SystemVerilog, 40 MHz) -> kit buffers and inverters -> ROW/ROW_B[15:0], RESET_B, CLAMP, ISO, DISCH, SAMPLE
 ```
 
+<!-- pitch start: written by tools/datasheet.py -->
+<!-- pitch end -->
+
 ## Results
 
-Figures from `.ci/run` on a fresh clone of commit 5ee6b8c (2026-12-21, 28 min 33 s on 8 cores), which ran
+Figures from `.ci/run` on a fresh clone of commit @COMMIT@ (@DATE@, @TIME@ on 8 cores), which ran
 `signoff run` on both configurations. Both ended in SIGNOFF PASS, with every planted fault caught and nothing on
-the open list. The one-pixel benches (bias, spread, mirror, loop) and the noise bench simulate the schematic.
-The noise figure is an estimate from .noise after CDS, and the datasheet gives it by source. The frame, settle,
-lag and core benches simulate the drawn core's Magic extraction, with the other twelve pixels, the CDS stage,
-the output buffer and the bias block as schematics. signoff's own table calls those runs schematic, because
-part of each netlist is. The model bench fits the model from block runs on the extracted core, with a schematic
-pixel metered beside the drawn ones, and compares it with eight real pixels of the column, each predicted after
-the row before it. Its noise floor, behind the dynamic range, comes from schematic cells. doc/datasheet.rst gives
-each row at tt on the schematic and on the extracted core, the worst over the corners, the mismatch statistic
-and the margin.
+the open list but the readout chain, which is not drawn yet. The one-pixel benches (bias, spread, mirror, loop)
+and the noise bench simulate the schematic pixel. The noise figure is an estimate from .noise after CDS, and the
+datasheet gives it by source. The frame, settle, lag and core benches simulate the drawn column core's Magic
+extraction, all sixteen pixels included, with the CDS stage, the output buffer and the bias block as
+schematics. signoff's own table calls those runs schematic, because part of each netlist is. The model bench fits
+the model from block runs on the extracted core, with a schematic pixel metered beside the drawn ones, and
+compares it with eight drawn pixels of the column, each predicted after the row before it. Its noise floor,
+behind the dynamic range, comes from schematic cells. doc/datasheet.rst gives each row at tt on the schematic
+and on the extracted core, the worst over the corners, the mismatch statistic and the margin.
 
 <!-- results start: written by tools/datasheet.py -->
 
@@ -83,13 +91,11 @@ VISO rows read the extracted core, the loop rows the schematic pixel with the dr
 
 <!-- results end -->
 
-The drawn core (column half, four pixels, integrator) measures 92 by 217 um (column_core.area_um2 = 20014) and
-has no DRC error in KLayout's deck or Magic's full rules, and its extraction matches the schematic in LVS (same
-run). In the settle bench, the sampler's step from its discharged level was 0.63 to 0.65 V for a 5 nA row, and
-in the frame the sequencer and its kit drivers drew 0.10 to 0.18 uW over the corners (both in the CI run of
-commit 1ee833a), reported beside the column figure. In the same run a 5 nA row read after a 50 nA row, and the
-first row after a 10 us reset, came within 0.28 mV of the same rows read in steady order at all three corners on
-the extracted core (the datasheet's Image lag and loop margins section). The column supports detectors from 0.5 to 10 pF:
+The drawn column core and the three-column check cell have no DRC error in KLayout's deck or Magic's full
+rules, and their extractions match their schematics in LVS (column_core.area_um2 = @AREA@ in the same run). In the
+settle bench, the sampler's step from its discharged level was 0.63 to 0.65 V for a 5 nA row, and in the frame
+the sequencer and its kit drivers drew 0.10 to 0.18 uW over the corners (both in the CI run of commit 1ee833a),
+reported beside the column figure. The column supports detectors from 0.5 to 10 pF:
 over that range the loop bench gave at least the margins below at the three corners and both VCOM ends (`make
 detector-range` at commit bbce382, schematic pixel and column half with the drawn pixel's wiring on GATE; the
 datasheet gives each corner).
@@ -116,7 +122,7 @@ failed is on the open list in signoff/pending, which `make test` prints.
 | Command | What it does |
 |---|---|
 | `make test` | builds the sequencer for ngspice and the core's layout, runs the Python tests, runs `signoff run` on each configuration in signoff/ side by side, and prints signoff/pending |
-| `make layout` | draws the column core into build/gds/column_core.gds (`make layout-picture` also renders doc/core_layout.png) |
+| `make layout` | draws the column core into build/gds/column_core.gds and the check cell of three columns into build/gds/column_array.gds (`make layout-picture` also renders doc/core_layout.png) |
 | `make frame` | runs the sixteen-pixel frame at typical on the extracted core and plots its output to doc/frame.png |
 | `make linearity` | fits the model at tt, ss_cold and ff_hot and writes its transfer and INL over 46 currents, in steady order and in alternating order with the previous-row term, and over the frame's sixteen rows (doc/linearity.png, doc/linearity.txt) |
 | `make flow` | takes the sequencer through the stock OpenROAD flow on sky130hd and times it with OpenSTA at slow and fast |
@@ -132,20 +138,21 @@ home.
 
 CI runs two configurations. signoff/readout.toml (kind models) judges the whole column on transistors
 against the specification's rows, with the drawn core simulated from its extraction in the frame, settle and
-core benches. signoff/core.toml (kind analog) holds the drawn core itself to DRC, LVS and its linearity row.
+core benches. signoff/core.toml (kind analog) holds the drawn core and the three-column check cell to DRC and
+LVS, and the core to its linearity row.
 benches/crossings.toml and benches/core_crossings.toml add the crossing corners for runs outside CI.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one hand-written SPICE subcircuit a block, and the levels column_core (as drawn) and column with its wire loads |
+| circuits/ | one hand-written SPICE subcircuit a block, the levels column_core (as drawn) and column with its wire loads, and the check cell column_array |
 | rtl/ | the sequencer |
 | tb/ | the sequencer's self-checking testbench with its reset test, and the script that runs it |
 | flow/ | the sequencer's OpenROAD flow configuration, constraints, OpenSTA script and the script that runs them |
 | benches/ | ngspice decks, the detector, sampler and driver fixtures, the sequencer's co-simulation fixture, and the model's deck templates (benches/model/) |
 | readout/ | measurement code that the benches call (linearity fit, noise weighting), and the model with its bench |
-| tools/ | the core's layout script, its picture, the frame plot, the model's linearity record and the datasheet's tables |
+| tools/ | the column's layout script, its picture, the frame plot, the model's linearity record and the datasheet's tables |
 | signoff/ | the configurations, the specification's limits (unchanged copies) and the open items |
 | doc/ | the datasheet, the design review, the design failures met, the runs made outside CI, plots |
 | tests/ | tests of the measurement code and the model, their inputs (tests/cases/), and the planted faults (tests/faults/) |
