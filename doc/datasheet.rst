@@ -497,9 +497,9 @@ term (Model).
 
 The column supports detectors from 0.5 to 10 pF. The loop holds its margin over that range because the pixel's
 Miller capacitor from the amplifier output to DET splits the detector node's pole from the amplifier's. `make
-detector-range` ran the loop bench at commit bbce382 (schematic pixel and column half with the drawn pixel's
-wiring on GATE, recorded in Runs outside CI, Detector capacitance). Each cell gives phase_margin_deg and
-common_mode_deg in degrees at the worse VCOM end, which was 1.0 V in every case:
+detector-range` ran the loop bench at commit a30adb3 (schematic pixel and column half with the drawn pixel's
+wiring on GATE; the earlier run at commit bbce382 is recorded in Runs outside CI, Detector capacitance). Each
+cell gives the lesser phase_margin_deg and common_mode_deg in degrees over the two VCOM ends:
 
 .. list-table::
    :header-rows: 1
@@ -509,25 +509,25 @@ common_mode_deg in degrees at the worse VCOM end, which was 1.0 V in every case:
      - ss_cold
      - ff_hot
    * - 0.5 pF
-     - 69.0 and 70.9
-     - 68.8 and 71.9
-     - 68.9 and 69.9
+     - 67.7 and 71.4
+     - 67.0 and 72.1
+     - 67.9 and 70.6
    * - 1 pF
-     - 62.3 and 62.8
-     - 62.1 and 63.8
-     - 62.5 and 62.1
+     - 60.8 and 62.7
+     - 60.0 and 63.3
+     - 61.4 and 62.4
    * - 2 pF
-     - 57.2 and 56.6
-     - 56.7 and 57.0
-     - 58.2 and 56.8
+     - 55.5 and 56.0
+     - 54.5 and 56.0
+     - 56.9 and 56.5
    * - 5 pF
-     - 56.5 and 55.2
-     - 55.3 and 54.6
-     - 58.9 and 57.1
+     - 54.5 and 53.9
+     - 52.8 and 52.9
+     - 57.4 and 56.2
    * - 10 pF
-     - 61.2 and 59.9
-     - 59.4 and 58.6
-     - 64.4 and 62.9
+     - 59.1 and 58.3
+     - 56.8 and 56.4
+     - 62.9 and 61.7
 
 A detector outside that range has not been run.
 

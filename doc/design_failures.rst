@@ -495,6 +495,14 @@ Step size at the reset edge
    VRST, not from the circuit. Every transient deck now integrates with Gear, which gave 0.219 mV at 5 ns steps against 0.138 to
    0.163 mV at 1 ns (Runs outside CI).
 
+Clamp switch at fs, 1.62 V and -40 C
+   At the skewed crossing fs_cold a 5 nA row after a 50 nA row reads 0.37 mV high (lag 0.091% of full scale,
+   extracted column at commit 90bbf32). VCL sits at 0.83 V there, and the 2 um low-threshold clamp switch barely
+   conducts, so CL trails SFOUT by about 13 ns and was 0.28 mV apart between the two lanes when the clamp opened.
+   Switches of 6 and 4 um fixed that row but moved the first row after a reset by up to 0.55 and 0.63 mV at the
+   hot crossings. The 2 um switch stays, and the 0.05% lag aim is open at three crossings (Runs outside CI,
+   Column at an array pitch).
+
 Sequencer flow
 --------------
 

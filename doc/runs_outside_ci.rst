@@ -421,4 +421,151 @@ MP1 at w = 12 um balances the two crossings and leaves MNl, the COMG pole and th
 Drawn column
 ~~~~~~~~~~~~
 
-@CROSSINGS@
+Commands: `signoff sim benches/crossings.toml lag settle --corner ff_low_supply,ss_passives_low,ff_passives_high,
+sf_cold,sf_hot,fs_cold,fs_hot -j 6`, at commit 90bbf32, on the extracted column core with all sixteen pixels
+drawn and every transient deck on KLU with Gear integration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - lag_pct (limit 0.2%)
+     - previous row, mV
+     - first row, mV
+     - viso_error_mv (limit 1 mV)
+     - settle.error_mv (limit 2 mV)
+   * - ff_low_supply
+     - 0.053
+     - -0.242
+     - 0.268
+     - 0.306
+     - 0.167
+   * - ss_passives_low
+     - 0.024
+     - -0.123
+     - 0.069
+     - 0.271
+     - 0.001
+   * - ff_passives_high
+     - 0.012
+     - 0.002
+     - 0.050
+     - 0.215
+     - 0.033
+   * - sf_cold
+     - 0.024
+     - 0.097
+     - -0.015
+     - 0.199
+     - 0.006
+   * - sf_hot
+     - 0.039
+     - -0.195
+     - -0.021
+     - 0.223
+     - 0.080
+   * - fs_cold
+     - 0.091
+     - 0.368
+     - 0.179
+     - 0.200
+     - 0.106
+   * - fs_hot
+     - 0.052
+     - -0.263
+     - 0.195
+     - 0.227
+     - 0.005
+
+Every row holds at every crossing. The lag stays above the 0.05% aim at fs_cold, ff_low_supply and fs_hot.
+At fs_cold a 5 nA row after a 50 nA row reads 0.37 mV high: waveforms of that run show INT and SFOUT alike in
+the two lanes after the reset, and CL 0.28 mV apart when the clamp opens. At VCL = 0.83 V and -40 C the clamp
+switch (w=2 l=0.15, low threshold) is barely on, and CL follows SFOUT with a time constant near 13 ns, so the
+larger reset step after a bright row leaves its trace on the clamped level. A wider clamp switch was tried in a
+scratch copy of the same commit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clamp switch width
+     - fs_cold: lag_pct, previous row, first row
+     - ff_low_supply
+     - fs_hot
+   * - 2 um (commit 90bbf32)
+     - 0.091%, 0.368, 0.179 mV
+     - 0.053%, -0.242, 0.268 mV
+     - 0.052%, -0.263, 0.195 mV
+   * - 6 um
+     - 0.052%, 0.041, -0.207 mV
+     - 0.054%, -0.249, -0.271 mV
+     - 0.109%, -0.260, -0.545 mV
+   * - 4 um
+     - 0.026%, 0.105, -0.032 mV
+     - 0.049%, -0.246, -0.006 mV
+     - 0.052%, -0.261, -0.152 mV
+
+A wider switch settles CL after a bright row, but the first row after a reset then moves. The 4 um switch was
+also run at the other four crossings, where the first row read 0.17 to 0.63 mV low (lag 0.035% at
+ss_passives_low, 0.085% at ff_passives_high, 0.067% at sf_cold and 0.125% at sf_hot), against at most 0.039%
+with the 2 um switch. The sequencer releases CLAMP at the end of its reset state and asserts it again 25 ns
+into the first row, so the first row's clamp finds VCL (110 kOhm, 4 pF) still carrying the charge of that
+release, and a wider switch puts more charge there. That reading of the mechanism was not tested further. The
+2 um switch is kept, and the lag aim stays open at fs_cold (0.091%), ff_low_supply (0.053%) and fs_hot (0.052%),
+each inside the lag row's 0.2%. Holding CLAMP from the reset state through the first row's clamp window would
+be the next thing to try.
+
+Lag at ff_low_supply and the integration method
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At commit 45cdf85 the lag at ff_low_supply had risen from 0.047 to 0.078% when the VISO replica went to 3 uA,
+mostly in the first row after a reset. The lag bench was run at ff_low_supply on commit d2a0ab6 (the 92 um
+pixel, four drawn), with INT, SFOUT, CL, COL and the Miso gate written out, under five integration settings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Method, largest step
+     - first row, mV
+     - previous row, mV
+     - lag_pct
+   * - trapezoidal, 5 ns (the benches until then)
+     - 0.389
+     - -0.242
+     - 0.078
+   * - trapezoidal, 1 ns
+     - 0.138
+     - -0.229
+     - 0.046
+   * - Gear, 5 ns
+     - 0.219
+     - -0.262
+     - 0.052
+   * - Gear, 2 ns
+     - 0.213
+     - -0.234
+     - 0.047
+   * - Gear, 1 ns
+     - 0.163
+     - -0.227
+     - 0.045
+
+With the trapezoidal rule at 5 ns, INT's step at the release of RESET_B was 0.84 mV larger in the first row
+after the reset than in the next frame, and only 0.004 mV larger at 1 ns, so most of the first-row figure came
+from the step size. The change of replica current moved the step sequence, not the circuit's lag. The 2 uA
+replica was not rerun with Gear. The configurations now integrate every transient deck with Gear; the previous
+row's term, which all five settings agree on, is the circuit's own.
+
+Run times with sixteen drawn pixels
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At commit 17f3028 (the first cut of the pixel at the pitch, KLU and Gear), with six to eight other ngspice
+processes on the 8 cores: `signoff sim signoff/readout.toml frame --corner tt -j 1` took 36 min 51 s for its two
+runs (2 pF and 4 pF), about 18.4 min each, and `signoff sim signoff/readout.toml model --corner tt -j 2` took
+9 min 0 s. The same frame with its largest step at 10 ns instead of 5 ns took 17 min 23 s for the 2 pF run, so
+the step was kept. The core bench at tt took 86 s with Gear and 85 s with the trapezoidal rule.
+
+Detector range
+~~~~~~~~~~~~~~
+
+`make detector-range` at commit a30adb3 gave the least margins in the datasheet's table: 52.8 and 52.9 degrees
+at 5 pF, ss_cold and VCOM 1.0 V, the least of the thirty runs.

@@ -97,13 +97,13 @@ settle bench, the sampler's step from its discharged level was 0.63 to 0.65 V fo
 the sequencer and its kit drivers drew 0.10 to 0.18 uW over the corners (both in the CI run of commit 1ee833a),
 reported beside the column figure. The column supports detectors from 0.5 to 10 pF:
 over that range the loop bench gave at least the margins below at the three corners and both VCOM ends (`make
-detector-range` at commit bbce382, schematic pixel and column half with the drawn pixel's wiring on GATE; the
-datasheet gives each corner).
+detector-range` at commit a30adb3, schematic pixel and column half with the drawn pixel's wiring on GATE; the
+datasheet gives each corner of the earlier run at commit bbce382).
 
 | Detector capacitance | 0.5 pF | 1 pF | 2 pF | 5 pF | 10 pF |
 |---|---|---|---|---|---|
-| Least phase_margin_deg (corner) | 68.8 (ss_cold) | 62.1 (ss_cold) | 56.7 (ss_cold) | 55.3 (ss_cold) | 59.4 (ss_cold) |
-| Least common_mode_deg (corner) | 69.9 (ff_hot) | 62.1 (ff_hot) | 56.6 (tt) | 54.6 (ss_cold) | 58.6 (ss_cold) |
+| Least phase_margin_deg (corner) | 67.0 (ss_cold) | 60.0 (ss_cold) | 54.5 (ss_cold) | 52.8 (ss_cold) | 56.8 (ss_cold) |
+| Least common_mode_deg (corner) | 70.6 (ff_hot) | 62.4 (ff_hot) | 56.0 (tt) | 52.9 (ss_cold) | 56.4 (ss_cold) |
 
  The crossing corners, the 4 pF setting
 away from tt, the detector range and a start from a wrong state were run outside CI, as the document Runs
