@@ -565,6 +565,15 @@ def vertical(block, x, y1, y2, width=LINE_WIDTH):
     block.box("met3", x - width / 2, y1, x + width / 2, y2)
 
 
+def gate_out(block, gate, li_x, via_x, y, bus_x):
+    """A multi-finger gate taken out at its left end on li, up to met2 and across to a met3 bus."""
+    block.box("li", li_x, gate.bottom, gate.left, gate.top)
+    via(block, 0, via_x, y)
+    via(block, 1, via_x, y)
+    block.wire("met2", via_x, y, bus_x, y, 0.3)
+    via(block, 2, bus_x, y)
+
+
 def slot_ring(block, height, width=CIRCUIT_WIDTH):
     """The VSS ring of a block in the slot or of a pixel. Its sides reach the cell's edges on li and met1,
     where the neighbour's ring joins them."""
@@ -613,12 +622,7 @@ def draw_column_half(layout):
     stack(half, CIRCUIT_BUS["VDD"], 1.005, 1, 2)
 
     # Tail gate taken out at its left end to VBP
-    gate = tail.gate
-    half.box("li", 0.8, gate.bottom, gate.left, gate.top)
-    via(half, 0, 0.9, VBP_Y)
-    via(half, 1, 0.9, VBP_Y)
-    half.wire("met2", 0.9, VBP_Y, CIRCUIT_BUS["VBP"], VBP_Y, 0.3)
-    via(half, 2, CIRCUIT_BUS["VBP"], VBP_Y)
+    gate_out(half, tail.gate, 0.8, 0.9, VBP_Y, CIRCUIT_BUS["VBP"])
 
     # Tail drains to COMS
     drain_y = (tail.drain_bar.bottom + tail.drain_bar.top) / 2
@@ -906,13 +910,8 @@ def draw_integrator(layout):
     replica = mos(integrator, 1.5, REPLICA_Y, 4, 1, fingers=20, lvt=True, source_bar=True, drain_bar=True)
     bar_y = (replica.source_bar.bottom + replica.source_bar.top) / 2
     stack(integrator, CIRCUIT_BUS["VDD"], bar_y, 1, 2)
-    gate = replica.gate
-    gate_y = (gate.bottom + gate.top) / 2
-    integrator.box("li", 0.935, gate.bottom, gate.left, gate.top)
-    via(integrator, 0, 1.1, gate_y)
-    via(integrator, 1, 1.1, gate_y)
-    integrator.wire("met2", 1.1, gate_y, CIRCUIT_BUS["VISO"], gate_y, 0.3)
-    via(integrator, 2, CIRCUIT_BUS["VISO"], gate_y)
+    gate_y = (replica.gate.bottom + replica.gate.top) / 2
+    gate_out(integrator, replica.gate, 0.935, 1.1, gate_y, CIRCUIT_BUS["VISO"])
     vcolh_y = (replica.drain_bar.bottom + replica.drain_bar.top) / 2
     stack(integrator, CIRCUIT_BUS["VCOLH"], vcolh_y, 1, 2)
 
