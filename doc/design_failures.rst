@@ -487,6 +487,13 @@ Deep n-well margin in the 60 um slot
    under the 4.5 um of nwell.7. The deep n-well keeps 3.865 um from the slot's edges, that rule less the
    n-wells' own 0.635 um margin.
 
+Ring implant past the cell edge
+   Every cell's VSS ring carries its p+ implant 0.125 um past the cell's edges, so the pixel's bounding box is
+   30.25 um while every other layer spans exactly 30 um. Pulling the tap in by 0.125 um keeps the implant inside,
+   but abutted cells then leave their taps 0.25 um apart, under the 0.27 um of difftap.3, which KLayout and Magic
+   found 87 and 6786 times in the check cell. The rings abut as before, the implants of neighbours overlap, and
+   the datasheet's dimensions leave implants out.
+
 Step size at the reset edge
    The lag bench read the first row after a reset 0.389 mV above the same pixel in the next frame at
    ff_low_supply, and about 0.25 mV of that came from the integration method. INT's step at the release of
