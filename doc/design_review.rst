@@ -399,7 +399,7 @@ column names what covers each finding now, with the run that gave its figure.
      - benches/crossings.toml and benches/core_crossings.toml; the crossing runs in Runs outside CI, Column at
        an array pitch, with their commits. The worst bias change is 2.302 mV (ff_low_supply, VCOM 1.0 V) and
        the worst lag 0.091% at fs_cold (commit 90bbf32), inside the 0.2% row and over the 0.05% aim, which stays
-       open at fs_cold, ff_low_supply and fs_hot.
+       open at fs_cold, ff_low_supply, fs_hot and ff_hot (0.0522% in the CI run of commit 784ecef).
    * - 35
      - The drawn pixel was 92.25 um wide, so no array under 92 um could use the column. Most of the width was
        thirteen mirror units of 30 um2 in one row, sized for matching that the specification does not ask for.

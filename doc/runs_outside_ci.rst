@@ -511,7 +511,7 @@ with the 2 um switch. The sequencer releases CLAMP at the end of its reset state
 into the first row, so the first row's clamp finds VCL (110 kOhm, 4 pF) still carrying the charge of that
 release, and a wider switch puts more charge there. That reading of the mechanism was not tested further. The
 2 um switch is kept, and the lag aim stays open at fs_cold (0.091%), ff_low_supply (0.053%) and fs_hot (0.052%),
-each inside the lag row's 0.2%. Holding CLAMP from the reset state through the first row's clamp window would
+and at the sign-off corner ff_hot (0.0522% in the CI run of commit 784ecef), each inside the lag row's 0.2%. Holding CLAMP from the reset state through the first row's clamp window would
 be the next thing to try.
 
 Lag at ff_low_supply and the integration method
