@@ -77,7 +77,8 @@ The supported arrangement is a row of columns at the 30 um pitch whose circuits 
 of the array: column k's pixels take x from 30k to 30k + 30 um, and its circuits x from 30k to 30k + 60 um at its
 own end. The check cell column_array holds three columns arranged so, the middle one with its circuits at the far
 end, with the row lines and VSS shared; it passes DRC and LVS against circuits/column_array.spice in the core
-configuration. The CDS stage, the output buffer and the bias block are not drawn yet and are simulated as
+configuration. Every layer of a cell stays inside its slot except the p+ implant of its VSS ring, which reaches
+0.125 um past the edges and overlaps the neighbour's, so the dimensions below leave implants out. The CDS stage, the output buffer and the bias block are not drawn yet and are simulated as
 schematics.
 
 .. pitch start
@@ -622,6 +623,12 @@ carries past the clamp can be told apart from the noise it carries through the f
 takes a device seen in more than one run as uncorrelated between them, because .noise gives no phase. The bench
 also prints the total with each device's figures from its runs added in amplitude instead, which bounds any
 such correlation (electrons_worst_correlation, 1340 e- at tt in the CI run of commit 784ecef, schematic).
+
+At the 30 um pitch the mirror's units are 10 um2 and a 0.45 pF MIM on MIRIN keeps the mirror's pole, which
+band-limits the amplifier noise, near its place with the larger units. Against the noise budget of the
+architecture's section The column at an array pitch (650 e- for the amplifier, 900 e- for the mirror), the CI
+run of commit 784ecef gives 598 and 922 e- on the schematic, and 404 e- for the bias block, which that budget does
+not list.
 
 The total is the root-sum-square of the seven sources, and the noise row reads it. tools/datasheet.py writes
 the figures from the noise run of the sign-off run that the results name, and stops when a source is missing,
