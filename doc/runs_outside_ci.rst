@@ -270,13 +270,14 @@ tt,ss_cold,ff_hot`, commit not recorded, first committed in 2d0033d with the run
 Linearity from the model
 ------------------------
 
-Command: `make linearity`, at commit 9b14187 with uncommitted changes to documents only. It fits the model from
-its own block runs at tt, ss_cold and ff_hot (the model bench without its transistor reference) and evaluates it
-at 46 currents from 5 to 50 nA for a drawn pixel, in steady order (each current after a row of its own) and in
-alternating low and high order with the previous-row term, and at the frame bench's sixteen pixels and currents
-in the frame's own order. It wrote doc/linearity.png and doc/linearity.txt and took about 8 minutes with two
-corners at a time. Every figure in this section comes from the model, and the noise floor from the model's
-noise deck on the schematic pixel, column half and integrator.
+Command: `make linearity FRAME_RUN=... FRAME_LABEL=...` with the readout folder of the CI run of commit 784ecef,
+at commit 85b5ab3 (the same circuits), with the fit's three corners run at once. It fits the model from its own
+block runs at tt, ss_cold and ff_hot (the model bench without its transistor reference) and evaluates it at 46
+currents from 5 to 50 nA for a drawn pixel, in steady order (each current after a row of its own) and in
+alternating low and high order with the previous-row term, and at the frame bench's sixteen drawn pixels and
+currents in the frame's own order. It wrote doc/linearity.png and doc/linearity.txt. Every figure in this
+section comes from the model, and the noise floor from the model's noise deck on the schematic pixel, column
+half and integrator.
 
 .. list-table::
    :header-rows: 1
@@ -290,42 +291,41 @@ noise deck on the schematic pixel, column half and integrator.
      - Noise floor at 5 nA
      - Dynamic range
    * - tt
-     - 0.451 V
-     - 0.114%
-     - 0.107%
-     - 0.145%
-     - -0.062 mV
+     - 0.452 V
+     - 0.076%
+     - 0.077%
+     - 0.071%
+     - 0.006 mV
+     - 567 e-
+     - 60.8 dB
+   * - ss_cold
+     - 0.406 V
+     - 0.055%
+     - 0.072%
+     - 0.065%
+     - 0.142 mV
      - 562 e-
      - 60.9 dB
-   * - ss_cold
-     - 0.404 V
-     - 0.087%
-     - 0.091%
-     - 0.176%
-     - 0.035 mV
-     - 554 e-
-     - 61.0 dB
    * - ff_hot
-     - 0.505 V
-     - 0.135%
-     - 0.112%
-     - 0.096%
-     - -0.24 mV
-     - 538 e-
-     - 61.3 dB
+     - 0.506 V
+     - 0.081%
+     - 0.069%
+     - 0.062%
+     - -0.137 mV
+     - 543 e-
+     - 61.2 dB
 
 The previous-row term is the change of a drawn 5 nA reading after a 50 nA row against one after a 5 nA row. It
-is small at every corner, so the alternating order moves the model's INL by at most 0.022% of full scale. The
-frame's rows give a higher figure than the steady record, because the frame mixes drawn and schematic pixels,
-whose row charges differ. The frame's own INL on the transistors is higher again (0.295% at tt on the extracted
-core in the CI run of commit 1ee833a, twice the model's figure for the same rows). In the frame bench at tt (a
-run at commit dad1829 with uncommitted changes to the model and its tools only), drawn pixels 0 and 3 read
-0.6 to 1.0 mV below the model and carry most of that INL, while the model fits one row charge for all four drawn
-pixels from pixel 0 alone. The model does not account for the difference.
+is small at every corner, so the alternating order moves the model's INL by at most 0.017% of full scale. The
+frame's own INL on the transistors is higher (0.146% at tt on the extracted column in the CI run of commit
+784ecef, 2.0 times the model's figure for the same rows), and the model does not account for the difference.
 
-The generator of commit 9b14187 held that 0.295% as a constant. It now reads the frame's INL from a sign-off run
-folder given as FRAME_RUN (with FRAME_LABEL naming its run and view), and the record makes no comparison
-without one. The record committed here is still the one of 9b14187.
+The record of commit 9b14187, with the 92 um pixel and a frame of four drawn and twelve schematic pixels, gave
+INL in steady order of 0.114, 0.087 and 0.135% and noise floors of 562, 554 and 538 e- at tt, ss_cold and ff_hot,
+and the frame's rows 0.145% at tt against 0.295% on the transistors (CI run of commit 1ee833a). In the frame
+bench at tt (a run at commit dad1829 with uncommitted changes to the model and its tools only), drawn pixels 0
+and 3 then read 0.6 to 1.0 mV below the model and carried most of that INL, while the model fitted one row
+charge for all four drawn pixels from pixel 0 alone.
 
 The first fit used a quadratic in ln I for the mirror gain and missed the ss_cold block runs by 0.3%, which the
 shunt-current term now carries (Design failures, Model). The record of commit 43c63e2, before the previous-row
