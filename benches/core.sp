@@ -1,4 +1,4 @@
-Core: the drawn core's four pixels at 5, 50, 20 and 35 nA through the schematic chain and sampler
+Core: four of the drawn core's pixels at 5, 50, 20 and 35 nA through the schematic chain and sampler
 
 .include ../circuits/column.spice
 .include ../circuits/column_core.spice

@@ -30,7 +30,7 @@ XMin INMID MIRIN VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=2.85 ad=1.02 as=1.02 pd
 XMcin MIRIN VCASC INMID VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ low-threshold cascode, the replica's size
 * The units' gate area no longer holds the mirror pole near 500 kHz at 50 nA, which band-limits the amplifier
 * noise that the detector capacitance turns into current. A MIM over the mirror restores it, at the largest
-* side that fits there beside the Miller capacitor, since units in saturation widen the mirror's band.
+* side that fits over the mirror, since units in saturation widen the mirror's band.
 XCm MIRIN VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF
 
 * Ten output units

@@ -458,19 +458,20 @@ Thirteen units in one row
 Bias change at sf, 1.62 V and -40 C
    With the first cut at the pitch, 50 nA pulled GATE to 43 mV above MNl's saturation edge at sf_cold and VCOM
    0.7 V, where MNl's output resistance fell fourfold, the loop gain from 25.7 to 13.2 and the bias change rose
-   to 2.893 mV (schematic bias bench). MP1 went from W/L 14 to 28, which lifts GATE by 23 mV. The worst bias
-   change over the corners and crossings is now 2.302 mV, at ff_low_supply and VCOM 1.0 V. Other attempts are in
-   Runs outside CI.
+   to 2.893 mV (bias bench on the schematic pixel of commit f96f692). MP1 went from W/L 14 to 28, which lifts
+   GATE by 23 mV. The worst bias change over the corners and crossings is now 2.302 mV, at ff_low_supply and VCOM
+   1.0 V (schematic, commit b654211). Other attempts are in Runs outside CI.
 
 Cascodes shorter than their replica
    Cascodes of w=3 l=0.5 kept the old W/L, but their threshold is not that of the bias block's w=6 l=1 replica.
    The unit drains sat 30 mV below the replica's, the units ran in triode at 50 nA at ss_cold, cascode mismatch
-   reached the gain, and mirror_spread read 5.19% there. The cascodes are back at the replica's size, and the
-   spread is 2.93% at ss_cold.
+   reached the gain, and mirror_spread read 5.19% there (mirror bench, schematic, commit 7631e9c). The cascodes
+   are back at the replica's size, and the spread is 2.93% at ss_cold (commit b654211).
 
 Noise after the units came back into saturation
    With saturated units the mirror's band widened and the input unit's flicker grew, and the noise estimate rose
-   to 1247 e- at tt. Units of 10 um2 and a 15 um MIRIN MIM bring it to 1209 e-.
+   to 1247 e- at tt (noise bench, schematic, sizes between commits 7631e9c and b654211 that were not committed).
+   Units of 10 um2 and a 15 um MIRIN MIM bring it to 1209 e- (commit b654211, and the CI run of commit 784ecef).
 
 Miller capacitor beside the MIRIN capacitor
    A 15 um MIRIN MIM leaves 0.92 um too little for the Miller MIM beside it over the mirror, left of the buses
@@ -478,7 +479,8 @@ Miller capacitor beside the MIRIN capacitor
 
 Neighbouring columns
    The check cell of three columns found the pixel's ring 0.08 um (li) and 0.12 um (met1) short of the side
-   edges, which left 26708 li and 10768 met1 spacing errors between columns in Magic's rules, and the next
+   edges, which left 26708 li and 10768 met1 spacing errors between columns in Magic's rules (DRC of the
+   check cell as first drawn, on the working tree after commit 5f11b10), and the next
    column's VSS bus 1.15 um from the MIRIN MIM's capm (capm.11 wants 1.34 um). The ring's sides now reach the
    edges, and the VSS bus is 0.6 um wide at x 28.7 um.
 
@@ -491,24 +493,24 @@ Ring implant past the cell edge
    Every cell's VSS ring carries its p+ implant 0.125 um past the cell's edges, so the pixel's bounding box is
    30.25 um while every other layer spans exactly 30 um. Pulling the tap in by 0.125 um keeps the implant inside,
    but abutted cells then leave their taps 0.25 um apart, under the 0.27 um of difftap.3, which KLayout and Magic
-   found 87 and 6786 times in the check cell. The rings abut as before, the implants of neighbours overlap, and
+   found 87 and 6786 times in the check cell (a scratch copy of commit 11192bd). The rings abut as before, the implants of neighbours overlap, and
    the datasheet's dimensions leave implants out.
 
 Step size at the reset edge
    The lag bench read the first row after a reset 0.389 mV above the same pixel in the next frame at
-   ff_low_supply, and about 0.25 mV of that came from the integration method. INT's step at the release of
+   ff_low_supply (extracted core of commit d2a0ab6), and about 0.25 mV of that came from the integration method. INT's step at the release of
    RESET_B differed by 0.84 mV between the two rows with the trapezoidal rule at the benches' 5 ns steps, and by
    0.004 mV with 1 ns steps, so the difference came from the step size after a row that started 54 mV below
-   VRST, not from the circuit. Every transient deck now integrates with Gear, which gave 0.219 mV at 5 ns steps against 0.138 to
-   0.163 mV at 1 ns (Runs outside CI).
+   VRST, not from the circuit. Every transient deck now integrates with Gear, which gave 0.219 mV at 5 ns steps
+   against 0.138 to 0.163 mV at 1 ns (Runs outside CI).
 
 Clamp switch at fs, 1.62 V and -40 C
    At the skewed crossing fs_cold a 5 nA row after a 50 nA row reads 0.37 mV high (lag 0.091% of full scale,
    extracted column at commit 90bbf32). VCL sits at 0.83 V there, and the 2 um low-threshold clamp switch barely
    conducts, so CL trails SFOUT by about 13 ns and was 0.28 mV apart between the two lanes when the clamp opened.
    Switches of 6 and 4 um fixed that row but moved the first row after a reset by up to 0.55 and 0.63 mV at the
-   hot crossings. The 2 um switch stays, and the 0.05% lag aim is open at three crossings (Runs outside CI,
-   Column at an array pitch).
+   hot crossings (scratch copies of commit a30adb3). The 2 um switch stays, and the 0.05% lag aim is open at
+   three crossings and at ff_hot (Runs outside CI, Column at an array pitch).
 
 Sequencer flow
 --------------
