@@ -217,6 +217,10 @@ the Miso gate's own charge before the clamp releases.
      - 2475 ns
      - SAMPLE falls, 400 ns after integration ends
 
+The first frames after power-up are not valid. The loop can only pull DET down, so a DET that starts below VCOM
+rises on its own detector current, which takes longer for a larger detector and a smaller current. Hold the
+sequencer in reset, or discard frames, until every DET has settled at VCOM.
+
 Operating conditions
 --------------------
 
@@ -240,7 +244,8 @@ Operating conditions
    * - Output load
      - 2 pF sampler
 
-Above 50 nA, Miso stops INT near COL and the next reset restores it.
+Above 50 nA, INT and COL run down towards VSS and the next reset restores INT. The row read after an over-range
+row can be off by more than the image-lag row allows (seen at ff_hot after a 500 nA row).
 
 Results
 -------

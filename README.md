@@ -11,9 +11,10 @@ never stops, and a cascode mirror copies the detector current ten times. That co
 complementary steering pair sends it either onto the column line COL or onto a dump line held at COL's level, so
 the mirror never sees a transient. The selected row discharges a shared 2 pF integrator (4 pF with CAP4P) for
 2 us, and a clamp-capacitor CDS stage and a dynamically discharged follower hand the result to a 2 pF sampler
-within 400 ns. Between rows, and through the sequencer's reset state, COL is held at its 5 nA level, so no
-reading depends on the row before it. A Miller capacitor across each pixel's amplifier keeps the loop stable for
-detectors from 0.5 to 10 pF. A 40 MHz SystemVerilog sequencer runs the rows.
+within 400 ns. Between rows, and through the sequencer's reset state, COL is held at its 5 nA level, so
+within 5 to 50 nA a reading depends on the row before it only by the image lag. A Miller capacitor across each
+pixel's amplifier keeps the loop stable for detectors from 0.5 to 10 pF. A 40 MHz SystemVerilog sequencer runs
+the rows.
 
 The structure follows the switch-current integration readout of "A New Cryogenic CMOS Readout Structure for
 Infrared Focal Plane Array" (section II), scaled to a 1.8 V process, with true CDS order and current steering.
@@ -117,8 +118,11 @@ datasheet gives each corner of the earlier run at commit bbce382).
 
 The crossing corners (seven of them, the skewed sf and fs corners included), the 4 pF setting away from tt, the
 detector range and a start from a wrong state were run outside CI, as the document Runs outside CI records. None
-of them missed a limit. The bias change stays under 2.5 mV at every corner and crossing (2.302 mV at worst, at
-ff_low_supply). The image lag stays inside its 0.2% row everywhere but not under 0.05% everywhere: 0.0522% at
+of them missed a limit. The bias change stayed under 2.5 mV at the sign-off corners and the seven crossings that
+were run (2.302 mV at worst, at ff_low_supply, schematic). Slow process at 1.98 V and -40 C was not run.
+Skewed process is not a corner of the bias row, and at two mixes that the crossings do not hold, the drawn core
+with the bias block exceeds the row's 3 mV: slow n with fast p at 1.98 V and -40 C, and fast n with slow p at
+1.62 V and 85 C. The image lag stays inside its 0.2% row everywhere but not under 0.05% everywhere: 0.0522% at
 ff_hot in this run, and 0.091, 0.053 and 0.052% at the crossings fs_cold, ff_low_supply and fs_hot (extracted
 column at commit 90bbf32, the same circuits).
 
