@@ -245,7 +245,8 @@ Operating conditions
      - 2 pF sampler
 
 Above 50 nA, INT and COL run down towards VSS and the next reset restores INT. The row read after an over-range
-row can be off by more than the image-lag row allows (seen at ff_hot after a 500 nA row).
+row can be off by more than the image-lag row allows: at ff_hot a 5 nA row after a 500 nA row read 0.67% of full
+scale off (extracted core at commit efdbe9e, Runs outside CI, Over-range recovery).
 
 Results
 -------

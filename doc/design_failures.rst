@@ -512,6 +512,21 @@ Clamp switch at fs, 1.62 V and -40 C
    hot crossings (scratch copies of commit a30adb3). The 2 um switch stays, and the 0.05% lag aim is open at
    three crossings and at ff_hot (Runs outside CI, Column at an array pitch).
 
+Outside the rows' conditions
+----------------------------
+
+Bias change at skewed process beyond the crossings
+   At sf, 1.98 V, -40 C and VCOM 0.7 V, 50 nA pulls GATE to 98.6 mV, 3.7 mV above MNl's saturation voltage, and
+   the bias change reaches 4.961 mV. At fs, 1.62 V, 85 C and VCOM 1.0 V, MPi keeps only 158 mV at 5 nA and the
+   change is 3.922 mV (bias bench, schematic pixel, commit efdbe9e). The bias row names no skewed process, so the
+   circuit is unchanged, and the README states where the bias change was run and where it fails.
+
+Reading after an over-range row
+   After a 500 nA row COL and SFOUT fall to about 0 V, and the clamp level VCL is still 4.1 mV high when the
+   next row's clamp opens, so that 5 nA reading is off by 0.67% of full scale at ff_hot (lag deck, extracted
+   core, commit efdbe9e). No row covers currents above 50 nA, so the circuit is unchanged, and the datasheet
+   states the effect.
+
 Sequencer flow
 --------------
 

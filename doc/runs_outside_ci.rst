@@ -569,3 +569,53 @@ Detector range
 
 `make detector-range` at commit a30adb3 gave the least margins in the datasheet's table: 52.8 and 52.9 degrees
 at 5 pF, ss_cold and VCOM 1.0 V, the least of the thirty runs.
+
+Beyond the crossings
+~~~~~~~~~~~~~~~~~~~~
+
+The crossings put the skewed corners only at low supply with cold and at high supply with hot. The bias bench
+ran at the three other mixes of supply and temperature below, from a scratch copy of benches/crossings.toml
+with these corners in place of its own (resistors and capacitors high when cold and low when hot, as there):
+`signoff sim SCRATCH.toml bias --corner sf_hivdd_cold,fs_lovdd_hot,ss_hivdd_cold --samples 0 -j 3` at commit
+efdbe9e, on the schematic pixel with the bias block. It took 12 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - Supply
+     - Temperature
+     - Bias change at VCOM 0.7 V
+     - Bias change at VCOM 1.0 V
+   * - sf (slow n, fast p)
+     - 1.98 V
+     - -40 C
+     - 4.961 mV
+     - 1.32 mV
+   * - fs (fast n, slow p)
+     - 1.62 V
+     - 85 C
+     - 2.191 mV
+     - 3.922 mV
+   * - ss
+     - 1.98 V
+     - -40 C
+     - 2.722 mV
+     - 1.3 mV
+
+Slow process at 1.98 V and -40 C holds the 3 mV row but not the 2.5 mV aim. The two skewed mixes fail the row,
+which does not name skewed process, so the circuit stays as it is. DC operating points of the same circuits at 5
+and 50 nA show the two causes. At sf, 1.98 V, -40 C and VCOM 0.7 V, 50 nA pulls GATE to 98.6 mV against MNl's
+saturation voltage of 94.9 mV, and MNl's output conductance rises sevenfold (0.57 to 3.99 uS). At fs, 1.62 V, 85 C
+and VCOM 1.0 V, MPi keeps only 158 mV across it at 5 nA against a saturation voltage of 94 mV.
+
+Over-range recovery
+~~~~~~~~~~~~~~~~~~~
+
+The lag bench's deck of the CI run at ff_hot (extracted core, commit efdbe9e) ran again with lane b's pixel 0 at
+500 nA instead of 50 nA, saving COL, SFOUT and the clamp level VCL as well. It took 80 s. In the first 500 nA row
+COL fell to -52 mV and SFOUT to -17 mV, against 0.328 and 0.752 V in the 5 nA lane. At the clamp release of the
+next row VCL stood 4.1 mV higher than in the 5 nA lane, and that row's 5 nA reading differed by 3.35 mV, which is
+0.67% of the 0.503 V full scale of the CI run at ff_hot. The image-lag row allows 0.2%. The deck's own lag figure
+is not used, because its full scale comes from lane b's pixel 0, which is over range here. Over-range lies outside
+5 to 50 nA, which no row covers, so the circuit stays as it is and the datasheet states the effect.

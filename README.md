@@ -118,13 +118,14 @@ datasheet gives each corner of the earlier run at commit bbce382).
 
 The crossing corners (seven of them, the skewed sf and fs corners included), the 4 pF setting away from tt, the
 detector range and a start from a wrong state were run outside CI, as the document Runs outside CI records. None
-of them missed a limit. The bias change stayed under 2.5 mV at the sign-off corners and the seven crossings that
-were run (2.302 mV at worst, at ff_low_supply, schematic). Slow process at 1.98 V and -40 C was not run.
-Skewed process is not a corner of the bias row, and at two mixes that the crossings do not hold, the drawn core
-with the bias block exceeds the row's 3 mV: slow n with fast p at 1.98 V and -40 C, and fast n with slow p at
-1.62 V and 85 C. The image lag stays inside its 0.2% row everywhere but not under 0.05% everywhere: 0.0522% at
-ff_hot in this run, and 0.091, 0.053 and 0.052% at the crossings fs_cold, ff_low_supply and fs_hot (extracted
-column at commit 90bbf32, the same circuits).
+of them missed a limit. The bias change stayed under 2.5 mV at the sign-off corners and the seven crossings
+(2.302 mV at worst, at ff_low_supply, schematic pixel of commit b654211). Beyond them, the bias bench on the
+schematic pixel at commit efdbe9e read 2.722 mV at ss, 1.98 V and -40 C, inside the 3 mV row but over the design
+review's 2.5 mV aim. Skewed process is not a corner of the bias row, and at the two mixes that the crossings do
+not hold, the same run fails the row: 4.961 mV at slow n and fast p, 1.98 V and -40 C, and 3.922 mV at fast n and
+slow p, 1.62 V and 85 C (Runs outside CI, Beyond the crossings). The image lag stays inside its 0.2% row
+everywhere but not under 0.05% everywhere: 0.0522% at ff_hot in the CI run of commit 784ecef, and 0.091, 0.053 and
+0.052% at the crossings fs_cold, ff_low_supply and fs_hot (extracted column at commit 90bbf32, the same circuits).
 
 ![Frame at typical](doc/frame.png)
 
